@@ -1,0 +1,149 @@
+Design notes
+============
+
+These notes record what was run on the first transistor cut of KHORAM, what failed on the
+way and how it was fixed. Figures name the bench and corner that produced them. Runs made
+with ``signoff sim`` leave their decks and logs in ``build/signoff/khoram.sim.BENCH``.
+
+Circuit overview
+----------------
+
+The macro is ``spice/khoram.spice``. It contains the bias cell, the front end
+(``spice/frontend.spice``: splitter, input amplifier, cascode replica, two limit
+amplifiers), one range level per range (``spice/range.spice``: three reference followers,
+two decoupling cells, the integrator with its holds, the comparator and the buffer) and the
+control level (``spice/control.spice``: bridges, d_cosim on Icarus, kit cells and level
+shifters).
+
+Bias and references
+-------------------
+
+IREF lands on an NMOS diode (0.78 V at 10 uA) and is mirrored into a PMOS master of ten
+1 uA units. A 10 uA copy feeds a string of rppd segments tapped for VX (0.256 V), VSW
+(1.449 V), VTH (1.535 V) and VREF (2.301 V), each decoupled with cap_cmim. Figures are from
+an operating point at tt and 3.3 V.
+
+* rhigh was tried first and moved 35% from -40 to 125 C. rppd moves 3% over the same range,
+  so the string is rppd.
+* With 4 um long mirror devices, VREF moved 3% from 2.7 to 3.6 V through channel-length
+  modulation. Lengths of 8 um (PMOS) and 4 um (NMOS) bring this to 1.8%; a cascoded
+  mirror is still wanted.
+* rppd spreads by about 10% between the wcs and bcs corners. VREF is IREF times a resistor,
+  so it reaches about 2.58 V at the slow corner, too close to a 2.7 V supply for the
+  followers and switches. A ratio-based reference (a bandgap scaled by a resistor ratio)
+  is needed before the corners can close.
+
+Reference followers
+-------------------
+
+Every range has its own steering rail, VRST copy and hold reference, each a ``vbuf``
+(NMOS pair, PMOS common-source output, Miller compensation) so that no start level is
+shared between ranges (R1). Both holds of a range reset from the same hold reference.
+
+* The first sizing (1 uA a side, 2 uA output sink, 2.4 pF Miller) gave 13 to 36 degrees of
+  phase margin into 20 pF at no load, because the output pole at 2 uA sat below the
+  crossover. A 2 um by 4 um pair (about 10 uS), 5.4 pF of Miller capacitance with a 2.6 kohm
+  zero resistor and a 4 uA sink give 61 to 89 degrees from 2 to 20 pF and from no load to
+  35 uA (scratch AC run at tt). Each follower draws 7 uA, 63 uA for nine, against 24 uA in
+  the plan's power table.
+* The VRST copy is the largest term of the noise estimate (see Noise).
+
+Front end
+---------
+
+First-cut figures at tt, from ``loop`` and ``limit`` and from scratch DC sweeps with the
+cascode drains at 2.0 V: input loop margin 85.8 degrees at 50 nA and 88 to 89.5 degrees up to
+9 mA with a 63 to 65 kHz crossover; limit loops 76.7 degrees worst; incremental ratios 15.99
+below the clamps at tt, slow and cold; collector-base voltage 0.28 V at 50 nA and 0.14 V at
+9 mA (Range 0); dump current under 0.001% of the cascode current below the clamps.
+
+* The dump collector saturated at cold and 2.7 V (0.25 V, 146 uA of base drive at 9 mA),
+  because of body effect on its cascode with the gate pinned at VDD. The dump 0 cascode was
+  widened to 2000 um (dump 1 to 200 um): 0.31 V and 40 uA.
+* The limit level sat 10% high (25.9 uA of cascode current at tt) because the replica
+  carried more than its 3 uA. The replica was resized against the cascode fingers: 22.6 to
+  24.2 uA.
+* The limit bench found no crossover for dump 1 at 400 uA at the slow corner, where
+  Range 1's share sits on the limit and the dump hardly conducts. The bench measures at
+  500 uA.
+* Limit-bench operating points hung for tens of minutes in gmin stepping. The bench gives
+  ``.nodeset`` guesses near the 20 uA levels and the loop bench raises itl1.
+* A resistor body left at the symbol's default net floats in ngspice. Every resistor has
+  its body on VSS.
+* Still open: cascode 0 carries 1.29 times its clamp current at tt and 1.32 times at slow
+  at the onset of the clamp (plan: about 1.25), from the low limit-loop gain while the dump
+  current is small.
+
+Integrators and holds
+---------------------
+
+C0 is 4.200 pF at 2.3 V (hold 2.94 pF, fixed 0.965 pF and the switch and buffer loads),
+Range 2 11.54 pF. Trim units are 10.5 fF and 126 fF (Range 1) and 28.9 fF and 693 fF
+(Range 2).
+
+* Opening a PMOS hold switch put 27 mV on the hold. A dummy switch on SR_N at 70% of its
+  width brings the step to a nearly constant -3.3 to -5.4 mV.
+* A PMOS-only hold switch has 8.4 kohm at 1.4 V, and the hold lagged 10.8 mV at 18 uA. A
+  5 um NMOS half with its own inverter brings the lag below 1 mV.
+* Switch channels made the trim steps 10 to 30% large. Switch widths now scale with the bit
+  weight and the unit capacitors were reduced.
+* Switch and buffer load added 0.3 to 0.6 pF; the fixed capacitors were reduced to land on
+  the nominal C0.
+* Unused trim capacitors floated behind open switches, and the whole macro had no
+  operating point. Each trim bit now has an NMOS that parks its capacitor at VSS while the
+  bit is clear.
+
+Buffer
+------
+
+The buffer is a folded-cascode rail-to-rail stage whose PMOS pair's tail comes from VSW,
+with a class-B push and pull boost; it is not yet the class-AB stage of the plan. Figures
+from ``buffer`` at each corner: phase margin 75 to 77 degrees, error change 1.3 to 2.8 uV,
+settling 93 to 122 ns, and 171 ns at the slow corner (still failing).
+
+* A 60 um input pair returned 62 fC into the hold during integration (about 2%
+  nonlinearity). The pair is 20 um by 0.5 um.
+* After the hold swap at 375 ns the first cut was still slewing at 0 ns, and its input
+  charge moved the next start level by 334 uV at 18 uA. A push clamp and a pull boost,
+  and cascodes on the input pair biased from the tail, bring the dependence of an 18 uA
+  reading on a previous 47 nA one to 375 uV (0.045%) and of a 47 nA reading on a previous
+  18 uA one to 119 uV.
+* Larger top sources drove FP2 into triode at the slow corner (31 to 63 uV of error
+  change). They stayed at 28 uA and a cascode removes the pair's output conductance.
+* A strong pull device made the output beat while tracking an 18 uA ramp. It was weakened
+  to ten units.
+
+Comparator and level shifters
+-----------------------------
+
+* A mirror-loaded comparator with 1 uA a stage took 46 to 70 ns, because its first stage
+  sat at the rail. A 400 kohm rhigh across the load holds it near balance; with a 4 um by
+  0.5 um pair and a 2 uA second stage it decides in 12 to 20 ns at every corner with 5 mV
+  of overdrive (scratch runs).
+* The 17 static trim bits first passed a kit buffer and the full 12-device level shifter.
+  Those quiet devices doubled the control level's simulation time (108 s against 26 s for
+  1.4 us). Static bits now drive a 6-device shifter directly; the control level alone takes
+  56 s for the same run.
+
+Control and the operating point
+-------------------------------
+
+* d_cosim holds its outputs at 0 through the operating point, before the control has been
+  reset, so every switch was open and the cascode drains and integrators floated. The five
+  lines that are on in reset (RV, SR, BA, HA, HB) now cross the bridge inverted and pass a
+  kit inverter, so the operating point sees the reset state.
+* With the level-shifter latches in the loop, gmin and source stepping still failed on the
+  splitter's self-heating nodes. The benches hold the latch and gate nodes at their reset
+  values with ``.ic`` while the first point is solved, then release them.
+* ngspice cuts trtol to 1 whenever XSPICE devices are present, which doubled the time
+  points. The project runs with ``xtrtol=7``; the tolerance study below must confirm it.
+* The Makefile first took PDK from the environment (sky130A) and netlisted every cell with
+  missing symbols without failing. It now pins the kit and fails on a missing symbol.
+
+Simulation rate
+---------------
+
+The whole macro at tt, with the clock running and ``method=gear xtrtol=7``, runs at about
+50 s per simulated microsecond of transient (smoke runs of 0.3 and 0.6 us, 3200 time points
+per microsecond, 77% of the time in device evaluation) plus about 10 s for the operating
+point. trap instead of gear, reltol 2e-3 or trtol 10 changed this by less than 5%.

@@ -1,0 +1,107 @@
+// Conversion sequencer and range select for KHORAM.
+`timescale 1ns / 1ps
+
+module khoram_ctl
+  import khoram_pkg::*;
+(
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [2:0] cmp,     // range k tripped, its hold below threshold
+    output logic       rr,      // integrator reset to the steering rail
+    output logic       rv,      // integrator reset to VRST
+    output logic       si,      // cascode steered to the integrator
+    output logic       sr,      // cascode steered to the rail
+    output logic       ta,      // hold A joined to the integrator
+    output logic       tb,
+    output logic       ba,      // hold A on the buffer
+    output logic       bb,
+    output logic       ha,      // hold A reset
+    output logic       hb,
+    output logic [1:0] range_sel,
+    output logic       valid,
+    output logic       ovr
+);
+
+  // RESET SYNCHRONISER
+  logic [1:0] rst_pipe;
+  logic       rst_sync_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_pipe <= 2'b00;
+    else rst_pipe <= {rst_pipe[0], 1'b1};
+
+  assign rst_sync_n = rst_pipe[1];
+
+  // CYCLE COUNTER AND HOLD SELECT
+  // Reset parks the counter in cycle 14 with hold B marked active, so the first
+  // clock after release enters cycle 15 and hands the integrator to hold A.
+  logic [3:0] cycle;
+  logic [3:0] cycle_next;
+  logic       hold_b;
+  logic       hold_b_next;
+  logic [1:0] warm;  // conversions started since reset, saturating at 2
+
+  assign cycle_next  = cycle + 4'd1;
+  assign hold_b_next = (cycle_next == 4'd15) ? !hold_b : hold_b;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      cycle  <= 4'd14;
+      hold_b <= 1'b1;
+      warm   <= 2'd0;
+    end else begin
+      cycle  <= cycle_next;
+      hold_b <= hold_b_next;
+      if (cycle_next == 4'd15 && warm != 2'd2) warm <= warm + 2'd1;
+    end
+
+  // SWITCH OUTPUTS
+  // Every output is a flop, decoded from the cycle being entered, so the level
+  // shifters never see a decode glitch. The reset state holds the integrator at
+  // VRST, the cascode on its rail and both holds in reset, with hold A on the
+  // buffer so that the buffer input is never left floating.
+  logic track;
+
+  assign track = (cycle_next == 4'd15) || (cycle_next <= 4'd7);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      {rr, rv, si, sr} <= 4'b0101;
+      {ta, tb, ba, bb, ha, hb} <= 6'b001011;
+    end else begin
+      rr <= (cycle_next >= 4'd10) && (cycle_next <= 4'd14);
+      rv <= (cycle_next == 4'd15);
+      si <= (cycle_next <= 4'd7);
+      sr <= (cycle_next >= 4'd8);
+      ta <= !hold_b_next && track;
+      tb <= hold_b_next && track;
+      ba <= !hold_b_next;
+      bb <= hold_b_next;
+      ha <= hold_b_next;
+      hb <= !hold_b_next;
+    end
+
+  // RANGE SELECT AND VALID
+  // The comparators decide on the hold frozen at 200 ns. They are registered
+  // once at 225 ns and used at 250 ns, which leaves a whole cycle for a
+  // marginal decision to resolve in the capture flop. VALID first rises in the
+  // second conversion after reset, whose hold (B) has had a whole 400 ns reset,
+  // because a short reset pulse may leave hold A's reset incomplete.
+  logic [2:0] cmp_q;
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      cmp_q     <= 3'b000;
+      range_sel <= 2'd0;
+      ovr       <= 1'b0;
+      valid     <= 1'b0;
+    end else begin
+      if (cycle_next == 4'(SAMPLE_CYCLE)) cmp_q <= cmp;
+      if (cycle_next == 4'(RANGE_CYCLE)) begin
+        range_sel <= !cmp_q[0] ? 2'd0 : (!cmp_q[1] ? 2'd1 : 2'd2);
+        ovr       <= cmp_q[2];
+      end
+      valid <= (cycle_next == 4'(READ_CYCLE)) && (warm == 2'd2);
+    end
+
+endmodule
