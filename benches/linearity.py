@@ -1,4 +1,4 @@
-import os
+import os  # noqa: F401
 import sys
 from pathlib import Path
 
@@ -6,12 +6,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import figures  # noqa: E402
 from meas.waves import MeasureError, load  # noqa: E402
+from benches import points as bench_points  # noqa: E402
 
 NAMES = ["time", "v(vout0)", "v(vout1)", "v(vout2)", "v(range0)", "v(range1)", "v(valid)", "v(ovr)", "i(vsense)"]
 
-# Zero, the 13 specified currents, then the stretch points at 7 and 9 mA
-POINTS = 16
+# Zero, the 13 specified currents 50 nA times 10^(5k/12), then the stretch points at 7 and 9 mA
+CURRENTS = [0.0] + [50e-9 * 10 ** (5 * k / 12) for k in range(13)] + [7e-3, 9e-3]
 SPECIFIED = range(1, 14)
+CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "obuf", "cmp", "vbuf",
+         "decap", "lshift", "lshift_s")
 
 
 def last_conversion(path, vddd):
@@ -26,9 +29,10 @@ def last_conversion(path, vddd):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    records = [last_conversion(folder / f"linearity_{k}.dat", vddd) for k in range(POINTS)]
+    bench_points.check_netlist(CELLS)
+    folders = bench_points.run("benches/linearity.sp", {f"point{k:02d}": {"iinv": f"{current:.6g}"} for k, current in enumerate(CURRENTS)})
+    records = [last_conversion(folder / "out.dat", vddd) for folder in folders]
     zero = records[0]["vout"]
     points = []
     for record, values in zip(records, figures.readings(records, zero)):

@@ -6,6 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import figures, waves  # noqa: E402
 from meas.waves import MeasureError, load  # noqa: E402
+from benches import points as bench_points  # noqa: E402
+
+CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "obuf", "cmp", "vbuf",
+         "decap", "lshift", "lshift_s")
 
 NAMES = ["time", "i(vdd)", "i(vddd)", "v(iref)", "i(vsense)", "v(valid)"]
 IREF = 10e-6
@@ -16,22 +20,23 @@ def power_mw(path, vdd, vddd):
     data = load(path, NAMES)
     reads = figures.read_times(data["time"], data["v(valid)"], vddd)
     if not reads:
-        raise MeasureError(f"{path.name}: VALID never rose")
+        raise MeasureError(f"{path.parent.name}: VALID never rose")
     start = reads[0] - figures.READ_NS * 1e-9
     stop = start + 4 * figures.PERIOD_NS * 1e-9
     analog = -waves.mean(data["time"], data["i(vdd)"], start, stop) - waves.mean(data["time"], data["i(vsense)"], start, stop)
     logic = -waves.mean(data["time"], data["i(vddd)"], start, stop)
     reference = IREF * waves.mean(data["time"], data["v(iref)"], start, stop)
     total = vdd * analog + vddd * logic + reference
-    print(f"{path.name}: VDD {analog * 1e6:.2f} uA, VDDD {logic * 1e6:.2f} uA, IREF {reference * 1e6:.3f} uW, total {total * 1e3:.4f} mW")
+    print(f"{path.parent.name}: VDD {analog * 1e6:.2f} uA, VDDD {logic * 1e6:.2f} uA, IREF {reference * 1e6:.3f} uW, total {total * 1e3:.4f} mW")
     return total * 1e3
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    totals = [power_mw(folder / f"power_{k}.dat", vdd, vddd) for k in range(2)]
+    bench_points.check_netlist(CELLS)
+    folders = bench_points.run("benches/power.sp", {"current_50n": {"iinv": "50n"}, "current_5m": {"iinv": "5m"}})
+    totals = [power_mw(folder / "out.dat", vdd, vddd) for folder in folders]
     print(f"total_mw = {figures.worst(totals, 'max'):.4f}")
 
 

@@ -1,5 +1,5 @@
 import argparse
-import os
+import os  # noqa: F401
 import sys
 from pathlib import Path
 
@@ -7,6 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import figures  # noqa: E402
 from meas.waves import MeasureError, load  # noqa: E402
+from benches import points as bench_points  # noqa: E402
+
+CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "obuf", "cmp", "vbuf",
+         "decap", "lshift", "lshift_s")
 
 NAMES = ["time", "v(vout0)", "v(vout1)", "v(vout2)", "v(range0)", "v(range1)", "v(valid)", "v(ovr)", "i(vsense)"]
 
@@ -25,13 +29,21 @@ def main():
     parser.add_argument("--first", type=int, default=0, help="and from this conversion after the step on")
     parser.add_argument("--least", type=int, default=3, help="fewest readings judged")
     parser.add_argument("--since-us", type=float, help="count from this time instead of from the input step")
+    parser.add_argument("--deck", required=True, help="the deck, run for zero input, the final current and the step")
+    parser.add_argument("--startup", action="store_true", help="the third run ramps the supplies instead of stepping")
     options = parser.parse_args()
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+    bench_points.check_netlist(CELLS)
 
-    zero = records_of(folder / "step_zero.dat", vddd)
-    final = records_of(folder / "step_final.dat", vddd)
-    run = records_of(folder / "step_run.dat", vddd)
+    # References over four conversions from their operating points, then the step or the ramp
+    short = {"tlen": "{tfirst+4*400n}"}
+    if options.startup:
+        runs = {"zero": {"iinv": "0", **short}, "final": {"iinv": "50n", **short},
+                "step": {"ramp0": "0", "tramp": "2u", "trel": "3u"}}
+    else:
+        runs = {"zero": {"ia": "0", "ib": "0", **short}, "final": {"ia": "{ito}", "ib": "{ito}", **short}, "step": {}}
+    folders = bench_points.run(options.deck, runs)
+    zero, final, run = (records_of(folder / "out.dat", vddd) for folder in folders)
     if not zero or not final:
         raise MeasureError("a reference run gave no conversion")
     picked = final[-1]["range"]

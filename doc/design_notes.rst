@@ -144,6 +144,45 @@ Simulation rate
 ---------------
 
 The whole macro at tt, with the clock running and ``method=gear xtrtol=7``, runs at about
-50 s per simulated microsecond of transient (smoke runs of 0.3 and 0.6 us, 3200 time points
+50 s per simulated microsecond of transient (short runs of the ``waves`` deck over 0.3 and 0.6 us, 3200 time points
 per microsecond, 77% of the time in device evaluation) plus about 10 s for the operating
 point. trap instead of gear, reltol 2e-3 or trtol 10 changed this by less than 5%.
+
+Waveforms of the whole macro
+----------------------------
+
+We looked at the whole macro at tt over conversions 1 and 2 at 50 nA and at 5 mA (``waves``
+at iinv of 50 nA and 5 mA, 1.4 us each): IIN, the bases, nodes A to C, the dump bases, each
+integrator, both Range 0 holds, the active hold, VOUT, the Range 0 rail, VRST copy and hold
+reference, and the switch controls.
+
+* At 50 nA IIN sits at 0.2561 V, 0.5 mV above VX, the bases at 0.743 V and nodes A, B and C
+  at 1.04, 1.11 and 1.19 V. The dump bases stay at 0 V. Range 0's integrator starts at
+  2.2943 V, steps up about 12 mV as RV opens and SI closes, and falls from there; the hold
+  follows it until 200 ns.
+* When SI opens at 200 ns the integrator alone (about 1 pF) takes 95 mV of channel charge.
+  The hold is already frozen, so the reading does not see it, but the first reset step then
+  dumps it on the rail, which rises 55 mV.
+* The VRST copy is kicked by about 8 mV in each 25 ns VRST step and recovers with a time
+  constant near 0.6 us, so the start level still moves by about 1 mV from conversion to
+  conversion after 1 us. At 50 nA that is half the reading. The benches read late
+  conversions, and the follower needs more bandwidth or a smaller kick.
+* At 5 mA Ranges 0 and 1 clamp at 1.48 V, their dumps are on (bases 2.04 and 1.97 V), and
+  Range 2 falls 0.32 V in 200 ns, as 18.3 uA into 11.5 pF should. RANGE reads 2.
+* At 5 mA the Range 0 rail swings from 2.10 to 2.44 V as its load steps by 23 uA, and the
+  next start level lands 3.3 mV below its 50 nA value. A rail that carries cascode current
+  still reaches the start level through the VRST copy: this is the R1 dependence, and the
+  start-level row stays open until the rail and copy are stiffer.
+
+* The rail spikes from 2.07 to 2.68 V at every exchange of SI and SR, even at 50 nA: the
+  cascode drain is briefly left without a path (break before make) and the rail's follower,
+  with about 250 kHz of bandwidth, only recovers over about 100 ns.
+* At 5 mA the Range 0 hold reference sags to 2.22 V after taking the read hold's charge and
+  needs the whole conversion to come back to 2.31 V (``doc/waveforms_tt.png``).
+
+What changed because of this look: the first attempt to take these waveforms stopped at the
+operating point, which led to the trim parking switches, the inverted reset lines through the
+bridge and the ``.ic`` hold on the level shifters (see above). What the waveforms then showed
+is not yet changed in the circuits: the stiffness of the rails, the bandwidth of the VRST
+copies and the channel charge of SI stay open, under the start-level, nonlinearity and
+step rows of the pending list.

@@ -1,0 +1,66 @@
+# KHORAM
+
+KHORAM is a load-current telemetry macro for an IHP SG13G2 power-management chip. It measures
+the current that a sense FET sinks from pin IIN, from 50 nA to 5 mA, for fuel gauging, from a
+2.7 to 3.6 V supply and from -40 to 125 C. A 273-unit npn13G2 current splitter (collectors
+ganged 256:16:1) divides the input into three ranges while a folded-cascode loop holds the
+emitters at a virtual ground. Each range integrates its share on a cascoded passive cap_cmim
+integrator, holds it on one of two alternating hold capacitors and drives a 2 pF ADC load
+through its own buffer. SystemVerilog control sequences 2.5 MHz conversions from a 40 MHz
+clock and reports the valid range.
+
+```
+  IIN ──┬── emitters (VX) ──┬─ 256 ─ A ─┬─ cascode 0 ─ integrator 0 ═ holds ─ buffer 0 ── VOUT0
+ (2 pF) │                   │           └─ dump 0 ◄─ limit amplifier 0
+        │                   ├──  16 ─ B ─┬─ cascode 1 ─ integrator 1 ═ holds ─ buffer 1 ── VOUT1
+        │                   │           └─ dump 1 ◄─ limit amplifier 1
+        │                   └───   1 ─ C ── cascode 2 ─ integrator 2 ═ holds ─ buffer 2 ── VOUT2
+        │  bases ◄── input amplifier        each range: steering rail, VRST copy and hold
+        └─ bias sink                        reference followers; a comparator on its holds
+  CLK, RST_N, TRIM ── control (1.2 V cells, d_cosim in simulation) ── level shifters ── switches
+                                  └── RANGE[1:0], VALID, OVR
+```
+
+## Results
+
+First transistor cut, schematic netlists with kit models. Each figure names the run that made
+it: `signoff sim signoff/khoram.toml BENCH --corner CORNER`, or a scratch run recorded in
+doc/design_notes.rst. Only rows marked met are met; every other row is open and listed in
+signoff/pending.
+
+| row | limit | figure | run | status |
+|---|---|---|---|---|
+RESULTS
+
+## Use
+
+The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus d_cosim
+model (ivlng), xschem, Icarus Verilog, GNU make, Python 3 with NumPy, and `signoff`, the
+sign-off command installed on the machine. The IHP SG13G2 kit is read from `$PDK_ROOT`
+(default /opt/pdk).
+
+Main job, a whole-macro conversion staircase through all three ranges at the typical corner,
+printing each conversion's readings and RANGE:
+
+    make convert
+
+Tests, what CI runs (measurement-code tests, the trim task's test in Icarus, and `signoff run`
+on every configuration in signoff/, then the pending list):
+
+    make test
+
+`signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on signoff/pending, with its reason.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| cells/ | leaf cells, xschem schematics netlisted by the Makefile |
+| spice/ | the hand-written levels above them: frontend, range, control, khoram |
+| rtl/ | SystemVerilog control, the trim task and the d_cosim wrapper |
+| benches/ | ngspice decks, one per row, and the scripts that read their waveforms |
+| meas/ | measurement code: conversions, fits, ratios, settling, noise |
+| tests/ | tests of the measurement code and the trim task, and the planted fault |
+| signoff/ | the locked limits, the project's configuration and the pending list |
+| doc/ | design review and design notes |
