@@ -52,9 +52,9 @@ def logic_level(value, vddd):
 
 
 def expected_range(current):
-    """The range that must hold a current; currents within 1.5 times of a trip point are not judged."""
+    """The range that must hold a current; currents within 1.3 times of a trip point are not judged."""
     for index, trip in enumerate(TRIP_AMPS):
-        if trip / 1.5 < current < trip * 1.5:
+        if trip / 1.3 < current < trip * 1.3:
             raise MeasureError(f"{current:.3g} A is too near the trip point {trip:.3g} A to be judged")
         if current < trip:
             return index

@@ -176,8 +176,11 @@ class Conversions(unittest.TestCase):
         self.assertEqual(figures.expected_range(100e-9), 0)
         self.assertEqual(figures.expected_range(50e-6), 1)
         self.assertEqual(figures.expected_range(5e-3), 2)
+        self.assertEqual(figures.expected_range(200e-6), 1)
         with self.assertRaises(MeasureError):
             figures.expected_range(20e-6)
+        with self.assertRaises(MeasureError):
+            figures.expected_range(300e-6)
 
     def test_counts_wrong_ranges_from_third_conversion(self):
         steps = [100e-9] * 4 + [50e-6] * 4
