@@ -26,7 +26,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout0) v(vout1) v(vout2) v(range0) v(range1) v(valid) v(ovr) i(vsense)
-tran 0.5n $&tstop
+* A 5 ns print step lets ngspice stretch its steps between clock edges, which halves
+* the time points; the design notes record what it costs in accuracy.
+tran 5n $&tstop
 wrdata convert.dat v(vout0) v(vout1) v(vout2) v(range0) v(range1) v(valid) v(ovr) i(vsense)
 .endc
 .end

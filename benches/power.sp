@@ -11,7 +11,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vdd) i(vddd) v(iref) i(vsense) v(valid)
-tran 0.5n $&tstop
+* A 5 ns print step lets ngspice stretch its steps between clock edges, which halves
+* the time points; the design notes record what it costs in accuracy.
+tran 5n $&tstop
 wrdata out.dat i(vdd) i(vddd) v(iref) i(vsense) v(valid)
 .endc
 .end

@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout0) v(vout1) v(vout2) v(range0) v(range1) v(valid) v(ovr) i(vsense)
 * A 5 ns print step lets ngspice stretch its steps between clock edges, which halves
-* the time points of this 42 us run; the design notes record what it costs in accuracy.
+* the time points; the design notes record what it costs in accuracy.
 tran 5n $&tstop
 wrdata out.dat v(vout0) v(vout1) v(vout2) v(range0) v(range1) v(valid) v(ovr) i(vsense)
 .endc

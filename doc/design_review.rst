@@ -123,5 +123,6 @@ plan and the specification added the last two cases. Figures that the tests prod
      - serious
      - VALID is high only in cycle 14, and stays low after reset until a hold has had its full
        reset and a conversion.
-     - Control's self-checking bench, both edges (pending with the logic bench); the analog
-       benches read at VALID's rising edge.
+     - Row ``valid_window``: the Icarus reset test checks VALID at every cycle of five
+       conversions, both edges and the first conversion after reset. The analog benches
+       read at VALID's rising edge.
