@@ -135,10 +135,36 @@ Control and the operating point
 * With the level-shifter latches in the loop, gmin and source stepping still failed on the
   splitter's self-heating nodes. The benches hold the latch and gate nodes at their reset
   values with ``.ic`` while the first point is solved, then release them.
+* At the slow and fast corners with zero input the operating point hung in gmin stepping for
+  more than 8 minutes (only the 0.3 uA bias sink flows, 1 nA a unit, and the splitter's
+  self-heating nodes start from NaN). The same deck at 50 nA converged in 27 s. With
+  ``rshunt=1e12`` it converges in 26 s; the shunts leak about 2 pA from a 2.3 V node, 0.005%
+  of Range 0's current at 50 nA and the same in the zero reading.
 * ngspice cuts trtol to 1 whenever XSPICE devices are present, which doubled the time
   points. The project runs with ``xtrtol=7``; the tolerance study below must confirm it.
+* A deck that ran several transients with ``alterparam`` and ``reset`` lost its control on the
+  third load of the circuit: d_cosim then reports 0 inputs and 0 outputs from Icarus and the
+  switches freeze. Rows that need several runs (linearity, both step rows, start-up, power)
+  are therefore command benches that start one ngspice process per run
+  (``benches/points.py``), each a plain single-run deck.
 * The Makefile first took PDK from the environment (sky130A) and netlisted every cell with
   missing symbols without failing. It now pins the kit and fails on a missing symbol.
+
+First whole-macro results
+-------------------------
+
+* ``convert`` at tt (the first run, at a 0.5 ns print step): no wrong RANGE in the 22
+  judged conversions. The first conversion after each step is often wrong (RANGE 0 at
+  1 mA, 200 uA and 50 uA on the way down, RANGE 2 at 50 uA on the way up), which the row
+  does not judge. Range 0 reads 221 mV at 5 uA against 223 mV expected, but Range 1 reads
+  389 mV at 50 uA in the two conversions after the step up from 5 uA, against 139 mV: the
+  Range 0 limit loop takes that long to catch node A, and meanwhile the emitter current
+  moves into the unclamped ranges. Readings at 100 nA move by millivolts after the high
+  currents, as the rails and references recover.
+* ``step_high`` at tt (0.5 ns print step): 2.26% up and 29.6% down. Both directions creep
+  towards the final value over microseconds, which is the reference followers again.
+* ``power`` at tt: 1.464 mW at 5 mA and 1.309 mW at 50 nA, against 1.8 mW.
+* ``trim`` at tt, samples 1 and 2: 0.155% and 0.316% after trim.
 
 Simulation rate
 ---------------
