@@ -140,6 +140,11 @@ Control and the operating point
   self-heating nodes start from NaN). The same deck at 50 nA converged in 27 s. With
   ``rshunt=1e12`` it converges in 26 s; the shunts leak about 2 pA from a 2.3 V node, 0.005%
   of Range 0's current at 50 nA and the same in the zero reading.
+* At the fast corner (-40 C) with zero input the transient stopped at 0.783 us with a time
+  step of 6e-21 s in a splitter unit, at the 200 ns exchange of SI and SR. The level
+  shifters break before they make, so the cascode drain floated for a few ns with about
+  1 nA a unit. SI now opens at 225 ns, a cycle after SR closes; the same deck then ran
+  cleanly. trap integration, a larger gmin and a larger abstol did not help.
 * ngspice cuts trtol to 1 whenever XSPICE devices are present, which doubled the time
   points. The project runs with ``xtrtol=7``; the tolerance study below must confirm it.
 * A deck that ran several transients with ``alterparam`` and ``reset`` lost its control on the

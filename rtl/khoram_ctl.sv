@@ -56,6 +56,9 @@ module khoram_ctl
     end
 
   // SWITCH OUTPUTS
+  // SI stays closed through cycle 8, after SR has closed at 200 ns, so the cascode drain is
+  // never left without a path while the level shifters break before they make. The hold
+  // is frozen at 200 ns, so the integrator's last 25 ns on the rail reach no reading.
   // Every output is a flop, decoded from the cycle being entered, so the level
   // shifters never see a decode glitch. The reset state holds the integrator at
   // VRST, the cascode on its rail and both holds in reset, with hold A on the
@@ -71,7 +74,7 @@ module khoram_ctl
     end else begin
       rr <= (cycle_next >= 4'd10) && (cycle_next <= 4'd14);
       rv <= (cycle_next == 4'd15);
-      si <= (cycle_next <= 4'd7);
+      si <= (cycle_next <= 4'd8);  // opens a cycle after SR closes, see below
       sr <= (cycle_next >= 4'd8);
       ta <= !hold_b_next && track;
       tb <= hold_b_next && track;
