@@ -139,7 +139,9 @@ Control and the operating point
   more than 8 minutes (only the 0.3 uA bias sink flows, 1 nA a unit, and the splitter's
   self-heating nodes start from NaN). The same deck at 50 nA converged in 27 s. With
   ``rshunt=1e12`` it converges in 26 s; the shunts leak about 2 pA from a 2.3 V node, 0.005%
-  of Range 0's current at 50 nA and the same in the zero reading.
+  of Range 0's current at 50 nA and the same in the zero reading. Set for every bench, the
+  same option sent the front end's operating points (ratio, trim) into minutes of gmin
+  stepping, so only the whole-macro benches carry it, in their common sources.
 * At the fast corner (-40 C) with zero input the transient stopped at 0.783 us with a time
   step of 6e-21 s in a splitter unit, at the 200 ns exchange of SI and SR. The level
   shifters break before they make, so the cascode drain floated for a few ns with about

@@ -74,7 +74,7 @@ module khoram_ctl
     end else begin
       rr <= (cycle_next >= 4'd10) && (cycle_next <= 4'd14);
       rv <= (cycle_next == 4'd15);
-      si <= (cycle_next <= 4'd8);  // opens a cycle after SR closes, see below
+      si <= (cycle_next <= 4'd8);  // opens a cycle after SR closes
       sr <= (cycle_next >= 4'd8);
       ta <= !hold_b_next && track;
       tb <= hold_b_next && track;

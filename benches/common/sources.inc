@@ -1,3 +1,7 @@
+* CONVERGENCE
+* 1 Tohm from every node lets the zero-input operating point converge at slow and fast.
+.option rshunt=1e12
+
 * SUPPLIES, steady unless a bench ramps them from zero (ramp0=0) over tramp
 .param ramp0=1 tramp=1n trel=100n
 Vdd vdd 0 pwl(0 {vdd*ramp0} {tramp} {vdd})
