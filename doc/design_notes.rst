@@ -173,6 +173,15 @@ First whole-macro results
 * ``power`` at tt: 1.464 mW at 5 mA and 1.309 mW at 50 nA, against 1.8 mW.
 * ``trim`` at tt, samples 1 and 2: 0.155% and 0.316% after trim.
 
+* ``convert`` in the CI run (5 ns print step): no wrong RANGE at tt, 3 at slow and 8 at cold,
+  and no figure at fast, where the transient stops at 2.78 us (200 ns into a 100 nA
+  conversion) with a 6e-21 s step in a splitter unit. At cold the Range 0 limit holds the
+  cascode so far below its clamp current in overload that the integrator falls only about
+  0.59 V at 1 mA, short of the comparator's trip at 0.77 V below VRST, so RANGE stays 0 at
+  1 mA and at 5 mA. Slow does the same at 1 mA in half of its conversions. The limit level
+  and the comparator threshold must be set together, so that a clamped range always trips.
+* ``ratio`` in the CI run: flatness 0.0151% at tt, 0.0116% at slow and 0.0134% at cold.
+
 Simulation rate
 ---------------
 
@@ -185,7 +194,8 @@ Waveforms of the whole macro
 ----------------------------
 
 We looked at the whole macro at tt over conversions 1 and 2 at 50 nA and at 5 mA (``waves``
-at iinv of 50 nA and 5 mA, 1.4 us each): IIN, the bases, nodes A to C, the dump bases, each
+at iinv of 50 nA and 5 mA, 1.4 us each, at a 0.5 ns print step, before SI was moved to open
+at 225 ns and before the benches carried ``rshunt``): IIN, the bases, nodes A to C, the dump bases, each
 integrator, both Range 0 holds, the active hold, VOUT, the Range 0 rail, VRST copy and hold
 reference, and the switch controls.
 
@@ -219,3 +229,30 @@ bridge and the ``.ic`` hold on the level shifters (see above). What the waveform
 is not yet changed in the circuits: the stiffness of the rails, the bandwidth of the VRST
 copies and the channel charge of SI stay open, under the start-level, nonlinearity and
 step rows of the pending list.
+
+Simulator tolerance (R7)
+------------------------
+
+The design review asks that every bench judging a 50 nA reading or a trim increment runs at
+tolerances that a tenfold tighter run moves by less than 2 uV. What was run so far:
+
+* The ``waves`` deck at 50 nA and tt over 0.5 us at a 0.5 ns and a 5 ns print step (default
+  reltol, ``xtrtol=7``): held values differ by up to 40 uV (VOUT0 39 uV, Range 0's active
+  hold 38 uV). Most of it is common to the zero reading: the linearity points at zero and
+  50 nA from the CI run (5 ns) and the same decks rerun at 0.5 ns read 2168.8, 2174.6 and
+  2168.9 uV against 2166.0, 2174.5 and 2168.0 uV over conversions 1 to 3, so the print step
+  moves the 50 nA reading by at most 2.8 uV (0.13%) and by 0.9 uV at the conversion read.
+* The first linearity points (0.5 ns print step, default reltol, before the SI change) read 2294, 2301 and
+  2300 uV at 50 nA and 5960, 5973 and 5959 uV at 130.5 nA over conversions 1 to 3, so the
+  conversion-to-conversion spread (up to 14 uV) is itself above the 2 uV target.
+* Runs of the same points at reltol 1e-5 and vntol 1e-8 did not finish a 2.2 us point in
+  8 minutes of CPU, against about 2 minutes at the default, and were stopped.
+
+The study of the design review (50 and 130 nA and the trim's 32 and 160 uA points at reltol
+1e-3, 1e-5 and 1e-6, and ``xtrtol`` 1 against 7) has not been completed; it is on the pending
+list.
+
+Simulation rate and CPU plan (R8)
+---------------------------------
+
+RATE_TABLE

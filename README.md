@@ -23,14 +23,23 @@ clock and reports the valid range.
 
 ## Results
 
-First transistor cut, schematic netlists with kit models. Each figure names the run that made
-it: `signoff sim signoff/khoram.toml BENCH --corner CORNER`, or a scratch run recorded in
-doc/design_notes.rst. Only rows marked met are met; every other row is open and listed in
-signoff/pending.
+First transistor cut, simulated from schematic netlists with the kit's models. Every figure
+below comes from one run of `signoff run signoff/khoram.toml` on a clean clone (RUN_STAMP), the
+same command that CI runs; the worst value over the corners (tt, slow, cold, fast) and, for
+trim, over ten fixed-seed mismatch samples is shown with where it occurred. A row is met only
+where every corner gave a value within its limit; every other row stands in signoff/pending
+with its reason. The noise figure is an estimate from .noise plus kTC, not a transient noise
+run.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 RESULTS
+
+![Conversion staircase at tt](doc/convert_tt.png)
+
+The staircase above is the convert bench at tt from that run. doc/design_notes.rst shows the
+waveforms at 50 nA and 5 mA from an earlier `waves` run (doc/waveforms_tt.png). Both plots are
+made by doc/plots.py.
 
 ## Use
 
@@ -63,4 +72,4 @@ OPEN means that everything that failed is on signoff/pending, with its reason.
 | meas/ | measurement code: conversions, fits, ratios, settling, noise |
 | tests/ | tests of the measurement code and the trim task, and the planted fault |
 | signoff/ | the locked limits, the project's configuration and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, and the plots with their generator |
