@@ -51,7 +51,7 @@ def check_netlist(needed):
         raise MeasureError(f"the netlist defines no {', '.join(missing)}")
 
 
-def run(deck, points, timeout_minutes=60):
+def run(deck, points, timeout_minutes=20):
     """Simulate the deck once for each point, each in a folder of its own.
 
     Every point is a fresh ngspice process, because d_cosim does not survive a second reset

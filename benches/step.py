@@ -42,7 +42,8 @@ def main():
                 "step": {"ramp0": "0", "tramp": "2u", "trel": "3u"}}
     else:
         runs = {"zero": {"ia": "0", "ib": "0", **short}, "final": {"ia": "{ito}", "ib": "{ito}", **short}, "step": {}}
-    folders = bench_points.run(options.deck, runs)
+    # the step run is 42 us long on step_low and startup
+    folders = bench_points.run(options.deck, runs, timeout_minutes=45)
     zero, final, run = (records_of(folder / "out.dat", vddd) for folder in folders)
     if not zero or not final:
         raise MeasureError("a reference run gave no conversion")

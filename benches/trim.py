@@ -107,7 +107,7 @@ def simulate(folder, name, temp, vdd, codes):
                        bits1=bits(codes["fine1"], 5) + " " + bits(codes["coarse1"], 3),
                        bits2=bits(codes["fine2"], 5) + " " + bits(codes["coarse2"], 4))
     (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
     (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {run.returncode}")

@@ -182,13 +182,6 @@ First whole-macro results
   and the comparator threshold must be set together, so that a clamped range always trips.
 * ``ratio`` in the CI run: flatness 0.0151% at tt, 0.0116% at slow and 0.0134% at cold.
 
-Simulation rate
----------------
-
-The whole macro at tt, with the clock running and ``method=gear xtrtol=7``, runs at about
-50 s per simulated microsecond of transient (short runs of the ``waves`` deck over 0.3 and 0.6 us, 3200 time points
-per microsecond, 77% of the time in device evaluation) plus about 10 s for the operating
-point. trap instead of gear, reltol 2e-3 or trtol 10 changed this by less than 5%.
 
 Waveforms of the whole macro
 ----------------------------
@@ -255,4 +248,46 @@ list.
 Simulation rate and CPU plan (R8)
 ---------------------------------
 
-RATE_TABLE
+The whole macro at tt, with the clock running, runs at about 50 s per simulated microsecond
+at a 0.5 ns print step (3200 time points a microsecond, 77% of it in device evaluation) and at
+about 25 s at the 5 ns print step that the whole-macro benches use, plus 10 to 30 s for the
+operating point. trap instead of gear, reltol 2e-3 or trtol 10 changed the rate by less than
+5%. The times below are wall time a run in the CI run started at 22:33, where eight runs shared
+eight cores, so they are close to CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (bench)
+     - simulation a corner
+     - minutes a corner
+   * - function (convert)
+     - one run of 19.4 us
+     - 19 to 22
+   * - nonlinearity (linearity)
+     - 16 runs of 1.8 us, each from its operating point
+     - 28 at tt and 29 at cold; one point at slow stalled in its operating point
+   * - ratio_flatness (ratio)
+     - 20 front-end operating points
+     - 1 to 9
+   * - trim (trim, 10 samples at tt)
+     - 10 front-end decks a sample, each with an AC run and 4 operating points
+     - 4 to 7 a sample; sample 3 stalled 30 minutes at -40 C
+   * - step_high (two directions)
+     - three runs of 1.8, 1.8 and 3.8 us
+     - 6 to 7 a direction
+   * - step_low (two directions), startup
+     - three runs, the last 42 us
+     - about 20 to 25 a run by the rate above; not finished when this was written
+   * - loop, limit, buffer, noise, power
+     - AC, .noise, DC, or two 2.6 us runs
+     - 1 to 5 (runs on their own)
+
+This adds to about 750 CPU-minutes for the whole configuration, about 95 minutes on 8 cores
+with the planted fault's rerun of convert at tt: under the 120-minute limit, far from the
+30-minute aim. Nearly half of it is step_low and start-up, whose 40 us can't be cut, and the
+linearity points, whose operating points dominate. Reaching the aim needs a faster macro
+(fewer PSP devices in the control and the references, or the model for the long records).
+A run that stalls in its operating point is stopped after 20 minutes (linearity and power
+points), 45 minutes (step and start-up runs) or 15 minutes (trim decks) and gives no figure,
+so that a stall can't hold CI past its limit.

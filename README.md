@@ -23,17 +23,38 @@ clock and reports the valid range.
 
 ## Results
 
-First transistor cut, simulated from schematic netlists with the kit's models. Every figure
-below comes from one run of `signoff run signoff/khoram.toml` on a clean clone (RUN_STAMP), the
-same command that CI runs; the worst value over the corners (tt, slow, cold, fast) and, for
-trim, over ten fixed-seed mismatch samples is shown with where it occurred. A row is met only
-where every corner gave a value within its limit; every other row stands in signoff/pending
-with its reason. The noise figure is an estimate from .noise plus kTC, not a transient noise
-run.
+First transistor cut, simulated from schematic netlists with the kit's models. The column
+"run" names where each figure comes from: "CI" is one run of `signoff run signoff/khoram.toml`
+on a clean clone of this project (started 2026-12-21 22:33 UTC, the command that CI runs),
+read from its logs before it had finished; "sim" is `signoff sim signoff/khoram.toml BENCH
+--corner CORNER` run on its own, and "helper" a bench run recorded in doc/design_notes.rst.
+The worst value over the corners (tt, slow, cold, fast) and, for trim, over the fixed-seed
+mismatch samples is shown with where it occurred. A row is met only where every corner gave a
+value within its limit; every other row stands in signoff/pending with its reason. The noise
+figure is an estimate from .noise plus kTC, not a transient noise run.
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-RESULTS
+| row | limit | worst figure | where | run | status |
+|---|---|---|---|---|---|
+| function_typical | 0 wrong RANGE | 0 | tt | CI | met |
+| function | 0 wrong RANGE | 8 | cold (3 at slow, none at fast) | CI | missed |
+| nonlinearity | 1 % of reading | 1.15 | tt (cold 99, wrong ranges picked) | CI | missed |
+| nonlinearity_9ma (stretch) | 1 % of reading | 1.33 | tt | CI | missed |
+| ratio_flatness | 0.3 % | 0.0151 | tt (0.0116 to 0.0151 at all four) | CI | met |
+| trim | 0.5 % | 0.321 | sample 5, tt (nine of ten samples; sample 3 gave no figure at -40 C) | CI | missed |
+| step_high | 1 % of final | 31.3 | tt, step down (2.23 up, about 5 both ways at cold) | CI | missed |
+| step_low | 1 % of final | not measured yet | | CI had not reached it | open |
+| loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt, 86.5 slow, 86.3 cold) | sim at fast, helper at the others | met |
+| buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | helper, sim at each corner | met |
+| limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 89.3 cold) | sim at fast, helper at the others | met |
+| startup | 1 % of final | not measured yet | | CI had not reached it | open |
+| noise (estimate) | 0.5 fC rms | 1.14 | tt at 125 C | sim, first-cut buffer | missed |
+| power | 1.8 mW | 1.46 | tt, 5 mA (1.31 at 50 nA) | sim, before SI moved to 225 ns | met |
+| logic_reset | 0 unknown outputs | 0 | Icarus | benches/logic.sh | met |
+| valid_window | 0 cycles | 0 | Icarus | benches/logic.sh | met |
+| buffer_error_change (R3) | 5 uV | 2.82 | fast (1.27 to 2.82 at all four) | helper, sim at each corner | met |
+| buffer_settling (R13) | 150 ns | 171.4 | slow (93 to 122 elsewhere) | helper, sim at each corner | missed |
+| model_agreement, logic_bench, flow rows | | not built | | | open |
+| start_level, dump_leakage, range_edges, drive_9ma, splitter_alpha, node_b_9ma, swing, hold_alternation | | benches not built | | | open |
 
 ![Conversion staircase at tt](doc/convert_tt.png)
 
