@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import figures  # noqa: E402
 from meas.waves import MeasureError  # noqa: E402
+from benches.points import SPICEINIT, check_netlist  # noqa: E402
 
 # Overlap currents: a tenth and half of the lower range's clamp
 OVERLAP01 = ("2u", "10u")
@@ -21,13 +22,6 @@ CHECKS = [(27.0, 2.7), (27.0, 3.0), (27.0, 3.3), (27.0, 3.6),
           (-40.0, 2.7), (-40.0, 3.6), (125.0, 2.7), (125.0, 3.6)]
 CENTRE = {"fine1": 16, "coarse1": 4, "fine2": 16, "coarse2": 8}
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
-osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
-"""
 
 DECK = """* trim point at {temp} C and {vdd} V
 .include {header}
@@ -155,20 +149,9 @@ def trim(folder, caps, points, upper, codes):
 NEEDED = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2")
 
 
-def check_netlist(path):
-    """The cells that the trim decks instantiate must all come from the netlist under test."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", text))
-    if missing := [cell for cell in NEEDED if cell not in {name.lower() for name in defined}]:
-        raise MeasureError(f"the netlist defines no {', '.join(missing)}")
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    check_netlist(os.environ["SIGNOFF_NETLIST"])
+    check_netlist(NEEDED)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
     nominal = figures.ratios()

@@ -56,6 +56,9 @@ cascode drains at 2.0 V: input loop margin 85.8 degrees at 50 nA and 88 to 89.5 
 9 mA with a 63 to 65 kHz crossover; limit loops 76.7 degrees worst; incremental ratios 15.99
 below the clamps at tt, slow and cold; collector-base voltage 0.28 V at 50 nA and 0.14 V at
 9 mA (Range 0); dump current under 0.001% of the cascode current below the clamps.
+Scratch runs of the same benches gave an input-loop margin of 86.5 degrees at slow and 86.3
+at cold (with the earlier, smaller dump cascodes, which the input loop hardly sees) and limit
+margins of 76.0 degrees at slow and 89.3 at cold; ``signoff sim`` at fast gave 85.1 and 73.1.
 
 * The dump collector saturated at cold and 2.7 V (0.25 V, 146 uA of base drive at 9 mA),
   because of body effect on its cascode with the gate pinned at VDD. The dump 0 cascode was
@@ -146,7 +149,10 @@ Control and the operating point
   step of 6e-21 s in a splitter unit, at the 200 ns exchange of SI and SR. The level
   shifters break before they make, so the cascode drain floated for a few ns with about
   1 nA a unit. SI now opens at 225 ns, a cycle after SR closes; the same deck then ran
-  cleanly. trap integration, a larger gmin and a larger abstol did not help.
+  cleanly to 1.4 us. trap integration, a larger gmin and a larger abstol did not help.
+  This did not remove the cause: in the CI run the fast corner still stopped the same way,
+  200 ns into a conversion (when the hold opens and SR closes), at 100 nA in convert
+  (2.78 us) and at 7 mA in linearity (1.18 us). It is open under the function row.
 * ngspice cuts trtol to 1 whenever XSPICE devices are present, which doubled the time
   points. The project runs with ``xtrtol=7``; the tolerance study below must confirm it.
 * A deck that ran several transients with ``alterparam`` and ``reset`` lost its control on the

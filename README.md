@@ -27,7 +27,8 @@ First transistor cut, simulated from schematic netlists with the kit's models. T
 "run" names where each figure comes from: "CI" is one run of `signoff run signoff/khoram.toml`
 on a clean clone of this project (started 2026-12-21 22:33 UTC, the command that CI runs),
 read from its logs before it had finished; "sim" is `signoff sim signoff/khoram.toml BENCH
---corner CORNER` run on its own, and "helper" a bench run recorded in doc/design_notes.rst.
+--corner CORNER` run on its own, and "block run" a bench or scratch run of one block recorded in
+doc/design_notes.rst.
 The worst value over the corners (tt, slow, cold, fast) and, for trim, over the fixed-seed
 mismatch samples is shown with where it occurred. A row is met only where every corner gave a
 value within its limit; every other row stands in signoff/pending with its reason. The noise
@@ -43,16 +44,16 @@ figure is an estimate from .noise plus kTC, not a transient noise run.
 | trim | 0.5 % | 0.321 | sample 5, tt (nine of ten samples; sample 3 gave no figure at -40 C) | CI | missed |
 | step_high | 1 % of final | 31.3 | tt, step down (2.23 up, about 5 both ways at cold) | CI | missed |
 | step_low | 1 % of final | not measured yet | | CI had not reached it | open |
-| loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt, 86.5 slow, 86.3 cold) | sim at fast, helper at the others | met |
-| buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | helper, sim at each corner | met |
-| limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 89.3 cold) | sim at fast, helper at the others | met |
+| loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt, 86.5 slow, 86.3 cold) | sim at fast, block runs at the others | met |
+| buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | block run, sim at each corner | met |
+| limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 89.3 cold) | sim at fast, block runs at the others | met |
 | startup | 1 % of final | not measured yet | | CI had not reached it | open |
 | noise (estimate) | 0.5 fC rms | 1.14 | tt at 125 C | sim, first-cut buffer | missed |
 | power | 1.8 mW | 1.46 | tt, 5 mA (1.31 at 50 nA) | sim, before SI moved to 225 ns | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | benches/logic.sh | met |
 | valid_window | 0 cycles | 0 | Icarus | benches/logic.sh | met |
-| buffer_error_change (R3) | 5 uV | 2.82 | fast (1.27 to 2.82 at all four) | helper, sim at each corner | met |
-| buffer_settling (R13) | 150 ns | 171.4 | slow (93 to 122 elsewhere) | helper, sim at each corner | missed |
+| buffer_error_change (R3) | 5 uV | 2.82 | fast (1.27 to 2.82 at all four) | block run, sim at each corner | met |
+| buffer_settling (R13) | 150 ns | 171.4 | slow (93 to 122 elsewhere) | block run, sim at each corner | missed |
 | model_agreement, logic_bench, flow rows | | not built | | | open |
 | start_level, dump_leakage, range_edges, drive_9ma, splitter_alpha, node_b_9ma, swing, hold_alternation | | benches not built | | | open |
 
