@@ -42,7 +42,7 @@ figure is an estimate from .noise plus kTC, not a transient noise run.
 | nonlinearity_9ma (stretch) | 1 % of reading | 1.33 | tt | CI | missed |
 | ratio_flatness | 0.3 % | 0.0151 | tt (0.0116 to 0.0151 at all four) | CI | met |
 | trim | 0.5 % | 0.321 | sample 5, tt (nine of ten samples; sample 3 gave no figure at -40 C) | CI | missed |
-| step_high | 1 % of final | 31.3 | tt, step down (2.23 up, about 5 both ways at cold) | CI | missed |
+| step_high | 1 % of final | 31.3 | tt, step down (2.23 up; 16.3 down at fast; about 5 both ways at cold) | CI | missed |
 | step_low | 1 % of final | not measured yet | | CI had not reached it | open |
 | loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt, 86.5 slow, 86.3 cold) | sim at fast, block runs at the others | met |
 | buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | block run, sim at each corner | met |
