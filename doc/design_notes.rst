@@ -294,6 +294,11 @@ with the planted fault's rerun of convert at tt: under the 120-minute limit, far
 30-minute aim. Nearly half of it is step_low and start-up, whose 40 us can't be cut, and the
 linearity points, whose operating points dominate. Reaching the aim needs a faster macro
 (fewer PSP devices in the control and the references, or the model for the long records).
-A run that stalls in its operating point is stopped after 20 minutes (linearity and power
-points), 45 minutes (step and start-up runs) or 15 minutes (trim decks) and gives no figure,
-so that a stall can't hold CI past its limit.
+The slow corner's transients ran about 30 times slower than tt in the CI run (a 1.8 us
+step_high run took 28 minutes). So that CI stays within two hours, every bench has a time
+limit (``minutes`` in signoff/khoram.toml: convert 30, linearity 40, trim 30 a sample,
+step_high 25, step_low and start-up 15, power 20), and a run that stalls in its operating
+point is stopped after 20 minutes (linearity and power points), 45 minutes (step runs) or 15
+minutes (trim decks). A bench stopped that way prints no figure. step_low and start-up, whose
+42 us run takes about 20 minutes even at tt, therefore print none in CI until the macro
+simulates faster.

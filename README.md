@@ -43,11 +43,11 @@ figure is an estimate from .noise plus kTC, not a transient noise run.
 | ratio_flatness | 0.3 % | 0.0151 | tt (0.0116 to 0.0151 at all four) | CI | met |
 | trim | 0.5 % | 0.321 | sample 5, tt (nine of ten samples; sample 3 gave no figure at -40 C) | CI | missed |
 | step_high | 1 % of final | 31.3 | tt, step down (2.23 up; 16.3 down at fast; about 5 both ways at cold) | CI | missed |
-| step_low | 1 % of final | not measured yet | | CI had not reached it | open |
+| step_low | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
 | loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt, 86.5 slow, 86.3 cold) | sim at fast, block runs at the others | met |
 | buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | block run, sim at each corner | met |
 | limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 89.3 cold) | sim at fast, block runs at the others | met |
-| startup | 1 % of final | not measured yet | | CI had not reached it | open |
+| startup | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
 | noise (estimate) | 0.5 fC rms | 1.14 | tt at 125 C | sim, first-cut buffer | missed |
 | power | 1.8 mW | 1.46 | tt, 5 mA (1.31 at 50 nA) | sim, before SI moved to 225 ns | met |
 | logic_reset | 0 unknown outputs | 0 | Icarus | benches/logic.sh | met |
