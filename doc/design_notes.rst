@@ -58,7 +58,10 @@ below the clamps at tt, slow and cold; collector-base voltage 0.28 V at 50 nA an
 9 mA (Range 0); dump current under 0.001% of the cascode current below the clamps.
 Scratch runs of the same benches gave an input-loop margin of 86.5 degrees at slow and 86.3
 at cold (with the earlier, smaller dump cascodes, which the input loop hardly sees) and limit
-margins of 76.0 degrees at slow and 89.3 at cold; ``signoff sim`` at fast gave 85.1 and 73.1.
+margins of 76.0 degrees at slow and 89.3 at cold; ``signoff sim`` at fast gave 85.1 and 73.1,
+and the limit loops 88.9 at cold. With the final dump cascodes the loop bench at slow spent
+15 CPU-minutes on its first two operating points in gmin stepping, so it has no figure at
+slow yet.
 
 * The dump collector saturated at cold and 2.7 V (0.25 V, 146 uA of base drive at 9 mA),
   because of body effect on its cascode with the gate pinned at VDD. The dump 0 cascode was

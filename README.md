@@ -44,7 +44,7 @@ figure is an estimate from .noise plus kTC, not a transient noise run.
 | trim | 0.5 % | 0.321 | sample 5, tt (nine of ten samples; sample 3 gave no figure at -40 C) | CI | missed |
 | step_high | 1 % of final | 31.3 | tt, step down (2.23 up; 16.3 down at fast; about 5 both ways at cold) | CI | missed |
 | step_low | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
-| loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt, 86.5 slow, 86.3 cold) | sim at fast, block runs at the others | met |
+| loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt; no figure at slow, where the operating points take minutes each) | sim at fast and slow, block run at tt | missed |
 | buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | block run, sim at each corner | met |
 | limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 89.3 cold) | sim at fast, block runs at the others | met |
 | startup | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
