@@ -46,7 +46,7 @@ figure is an estimate from .noise plus kTC, not a transient noise run.
 | step_low | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
 | loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt; no figure at slow, where the operating points take minutes each) | sim at fast and slow, block run at tt | missed |
 | buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | block run, sim at each corner | met |
-| limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 89.3 cold) | sim at fast, block runs at the others | met |
+| limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 88.9 cold) | sim at slow, cold and fast, block run at tt | met |
 | startup | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
 | noise (estimate) | 0.5 fC rms | 1.14 | tt at 125 C | sim, first-cut buffer | missed |
 | power | 1.8 mW | 1.46 | tt, 5 mA (1.31 at 50 nA) | sim, before SI moved to 225 ns | met |
