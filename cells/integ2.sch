@@ -241,49 +241,49 @@ C {lab_pin.sym} 1980 2400 0 0 {name=l134 lab=T_N[0]}
 C {lab_pin.sym} 2020 2430 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2020 2400 0 0 {name=l136 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2250 2400 0 0 {name=MPF1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 2290 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 2290 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2270 2370 0 0 {name=l137 lab=TF1}
 C {lab_pin.sym} 2230 2400 0 0 {name=l138 lab=T_N[1]}
 C {lab_pin.sym} 2270 2430 0 0 {name=l139 lab=VSS}
 C {lab_pin.sym} 2270 2400 0 0 {name=l140 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 2400 0 0 {name=MPF2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 2540 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 2540 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 2370 0 0 {name=l141 lab=TF2}
 C {lab_pin.sym} 2480 2400 0 0 {name=l142 lab=T_N[2]}
 C {lab_pin.sym} 2520 2430 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 2520 2400 0 0 {name=l144 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2750 2400 0 0 {name=MPF3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 2790 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 2790 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2770 2370 0 0 {name=l145 lab=TF3}
 C {lab_pin.sym} 2730 2400 0 0 {name=l146 lab=T_N[3]}
 C {lab_pin.sym} 2770 2430 0 0 {name=l147 lab=VSS}
 C {lab_pin.sym} 2770 2400 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2400 0 0 {name=MPF4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 3040 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 3040 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3020 2370 0 0 {name=l149 lab=TF4}
 C {lab_pin.sym} 2980 2400 0 0 {name=l150 lab=T_N[4]}
 C {lab_pin.sym} 3020 2430 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 3020 2400 0 0 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3250 2400 0 0 {name=MPC0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 3290 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 3290 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3270 2370 0 0 {name=l153 lab=TC0}
 C {lab_pin.sym} 3230 2400 0 0 {name=l154 lab=K_N[0]}
 C {lab_pin.sym} 3270 2430 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 3270 2400 0 0 {name=l156 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 2400 0 0 {name=MPC1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 3540 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 3540 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3520 2370 0 0 {name=l157 lab=TC1}
 C {lab_pin.sym} 3480 2400 0 0 {name=l158 lab=K_N[1]}
 C {lab_pin.sym} 3520 2430 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 3520 2400 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3750 2400 0 0 {name=MPC2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 3790 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 3790 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3770 2370 0 0 {name=l161 lab=TC2}
 C {lab_pin.sym} 3730 2400 0 0 {name=l162 lab=K_N[2]}
 C {lab_pin.sym} 3770 2430 0 0 {name=l163 lab=VSS}
 C {lab_pin.sym} 3770 2400 0 0 {name=l164 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4000 2400 0 0 {name=MPC3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {park} 4040 2380 0 0 0.2 0.2 {}
+T {minimum: the plate it parks is static} 4040 2380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4020 2370 0 0 {name=l165 lab=TC3}
 C {lab_pin.sym} 3980 2400 0 0 {name=l166 lab=K_N[3]}
 C {lab_pin.sym} 4020 2430 0 0 {name=l167 lab=VSS}

@@ -177,6 +177,9 @@ First whole-macro results
   Range 0 limit loop takes that long to catch node A, and meanwhile the emitter current
   moves into the unclamped ranges. Readings at 100 nA move by millivolts after the high
   currents, as the rails and references recover.
+* The first post-processing of that run refused the 200 uA level: the measurement code
+  would not judge a current within 1.5 times of a trip point, and Range 1 trips near 274 to
+  288 uA. The guard band is now 1.3 times, and a test holds 200 uA in Range 1.
 * ``step_high`` at tt (0.5 ns print step): 2.26% up and 29.6% down. Both directions creep
   towards the final value over microseconds, which is the reference followers again.
 * ``power`` at tt: 1.464 mW at 5 mA and 1.309 mW at 50 nA, against 1.8 mW.
