@@ -39,11 +39,31 @@ build/rtl/trim_tb.vvp: rtl/khoram_pkg.sv tests/trim_tb.sv
 test-rtl: build/rtl/trim_tb.vvp
 	vvp -n $<
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: layout
+layout: build/layout/splitter.gds
+
+# Magic waits at its prompt after a script error, so stdin is closed and the GDS checked
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
+
 # MAIN JOB
 # A whole-macro staircase through the three ranges at the typical corner
+# (about 13 minutes on one core; a line a minute shows that the simulation is running)
 convert: all
-	signoff sim signoff/khoram.toml convert --corner tt
-	@grep -h "^conversion\|^judged\|range_errors" build/signoff/khoram.sim.convert/spec/convert/tt/run.log
+	@signoff sim signoff/khoram.toml convert --corner tt > build/convert.log 2>&1 & job=$$!; \
+	  start=$$(date +%s); \
+	  while kill -0 $$job 2>/dev/null; do sleep 60; \
+	    kill -0 $$job 2>/dev/null && echo "convert at tt: $$(( ($$(date +%s) - start) / 60 )) minutes, still simulating"; \
+	  done; wait $$job; status=$$?; \
+	  grep -h "^conversion\|^judged\|range_errors" build/signoff/khoram.sim.convert/spec/convert/tt/run.log; \
+	  tail -4 build/convert.log; exit $$status
 
 # TESTS
 test-meas:

@@ -33,6 +33,7 @@ def main():
     errors, judged = figures.range_errors(runs, planned=PLANNED)
     print(f"judged {judged} conversions")
     print(f"range_errors = {errors}")
+    print(f"first_range_errors = {figures.first_range_errors(runs)}")
 
 
 if __name__ == "__main__":

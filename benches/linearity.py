@@ -13,8 +13,6 @@ NAMES = ["time", "v(vout0)", "v(vout1)", "v(vout2)", "v(range0)", "v(range1)", "
 # Zero, the 13 specified currents 50 nA times 10^(5k/12), then the stretch points at 7 and 9 mA
 CURRENTS = [0.0] + [50e-9 * 10 ** (5 * k / 12) for k in range(13)] + [7e-3, 9e-3]
 SPECIFIED = range(1, 14)
-CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "obuf", "cmp", "vbuf",
-         "decap", "lshift", "lshift_s")
 
 
 def last_conversion(path, vddd):
@@ -30,7 +28,7 @@ def last_conversion(path, vddd):
 
 def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    bench_points.check_netlist(CELLS)
+    bench_points.check_netlist(bench_points.MACRO_CELLS)
     folders = bench_points.run("benches/linearity.sp", {f"point{k:02d}": {"iinv": f"{current:.6g}"} for k, current in enumerate(CURRENTS)})
     records = [last_conversion(folder / "out.dat", vddd) for folder in folders]
     zero = records[0]["vout"]

@@ -1,16 +1,19 @@
 * KHORAM Range 0 input-referred noise per conversion at 50 nA: an estimate from .noise plus kTC
 .include spice/frontend.spice
 
+* KLU breaks .noise, so this bench factors with SPARSE
+.option sparse
 Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
 Iref 0 iref 10u
 Ciref iref 0 1p
 XBIAS iref vx vth vref vsw iba ibc ibl0 ibl1 ibb0 ibb1 ibb2 ibk0 ibk1 ibk2
-+ ibv0 ibv1 ibv2 ibv3 ibv4 ibv5 ibv6 ibv7 ibv8 vdd 0 bias
++ ibv0 ibv1 ibv2 ibv3 ibv4 ibv5 ibv6 ibv7 ibv8 vrefq tmr tap tap vdd 0 bias
 
 * FRONT END at 50 nA, the Range 0 cascode current read as a voltage (1 V per A)
 Iin iin 0 50n
 Cin iin 0 2p
-XFE iin vx out0 out1 out2 vdd 0 iba ibc ibl0 ibl1 frontend
+XFE iin vx out0 out1 out2 vdd 0 iba ibc ibl0 ibl1 vddd cl0 cl1 frontend
 Vo0 out0 0 1.9
 Vo1 out1 0 1.9
 Vo2 out2 0 1.9
@@ -41,9 +44,14 @@ XBUF held vout ibb0 vsw vdd 0 obuf
 Vheld held 0 2.2
 Cl vout 0 2p
 
-* VRST COPY 0 with its decoupling
-XCOPY vref vcopy ibv0 vdd 0 vbuf
-XDC vcopy 0 decap
+* VRST COPY 0 with its decoupling; the rail and the hold reference load it and VREFQ
+* with their inputs, as in the range
+XRAILN vcopy railn railn ibv0 vdd 0 vrail
+XCOPY vrefq vcopy vcopy ibv1 tmr hrefn vdd 0 vcopy
+XHREFN vrefq hrefn hrefn ibv2 vdd 0 vbuf
+XDC0 vcopy 0 decap
+XDC1 vcopy 0 decap
+XDC2 vcopy 0 decap
 
 * unused bias outputs held where their blocks would hold them
 Vbb1 ibb1 0 1.5
@@ -51,8 +59,6 @@ Vbb2 ibb2 0 1.5
 Vbk0 ibk0 0 1
 Vbk1 ibk1 0 1
 Vbk2 ibk2 0 1
-Vbv1 ibv1 0 2
-Vbv2 ibv2 0 2
 Vbv3 ibv3 0 2
 Vbv4 ibv4 0 2
 Vbv5 ibv5 0 2

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from meas.waves import MeasureError
@@ -14,6 +15,10 @@ osdi {pdk}/libs.tech/ngspice/osdi/psp103_nqs.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/mosvar.osdi
 """
+
+# the leaf cells that a whole-macro deck instantiates
+MACRO_CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "clampdet", "integ0", "integ1", "integ2", "obuf",
+               "cmp", "vbuf", "vrail", "vrail2", "vcopy", "decap", "lshift")
 
 # the corner's and the rows' parameters that the decks read
 PARAMETERS = ("vddd", "stepdir")
@@ -51,21 +56,37 @@ def check_netlist(needed):
         raise MeasureError(f"the netlist defines no {', '.join(missing)}")
 
 
-def run(deck, points, timeout_minutes=20):
+def workers(count):
+    """Points run side by side, one ngspice process and one folder each, on half the cores."""
+    return max(1, min(count, (os.cpu_count() or 1) // 2))
+
+
+def run(deck, points, options=""):
     """Simulate the deck once for each point, each in a folder of its own.
 
-    Every point is a fresh ngspice process, because d_cosim does not survive a second reset
-    in one process. points maps a folder name to the .param values that the point sets.
-    Returns the folders, in order.
+    points maps a folder name to the .param values that the point sets; options, where given,
+    is an .option line read after the kit's header. Returns the folders, in order.
+    """
+    folders = run_many({name: (deck, values) for name, values in points.items()}, options)
+    return [folders[name] for name in points]
+
+
+def run_many(runs, options=""):
+    """Simulate several decks, each run a fresh ngspice process in a folder of its own.
+
+    Every run is its own process because d_cosim does not survive a second reset in one
+    process. runs maps a folder name to a deck and the .param values that the run sets. The
+    runs go side by side as parallel workers. Returns the folders by name, or raises the
+    first failure in the order given.
     """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    body = flatten(ROOT / deck)
-    lines = body.split("\n")
-    title, body = lines[0], "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     params = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in PARAMETERS if f"SIGNOFF_{name.upper()}" in os.environ}
-    done = []
-    for name, values in points.items():
+
+    def prepare(name, deck, values):
+        body = flatten(ROOT / deck)
+        lines = body.split("\n")
+        title, body = lines[0], "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
         place = folder / name
         place.mkdir(parents=True, exist_ok=True)
         (place / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
@@ -78,20 +99,27 @@ def run(deck, points, timeout_minutes=20):
             return f"{match[1]}./{target.name}{match[3]}"
 
         text = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+                          *([f".option {options}"] if options else []),
                           COSIM.sub(link, body),
                           *(f".param {key}={value}" for key, value in params.items()),
                           *(f".param {key}={value}" for key, value in values.items()), ".end", ""])
         (place / "run.sp").write_text(text)
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True,
-                                    timeout=60 * timeout_minutes)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{name}: ngspice ran past {timeout_minutes} minutes") from None
+        return place
+
+    def simulate(place):
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
         log = result.stdout + result.stderr
         (place / "run.log").write_text(log)
         if result.returncode != 0:
-            raise MeasureError(f"{name}: ngspice exited with {result.returncode}")
+            return f"{place.name}: ngspice exited with {result.returncode}"
         if failed := re.search(r"(?im)^.*(error|mismatched xspice).*$", log):
-            raise MeasureError(f"{name}: {failed[0].strip()}")
-        done.append(place)
-    return done
+            return f"{place.name}: {failed[0].strip()}"
+        return None
+
+    places = {name: prepare(name, deck, values) for name, (deck, values) in runs.items()}
+    with ThreadPoolExecutor(max_workers=workers(len(places))) as pool:
+        failures = list(pool.map(simulate, places.values()))
+    for failure in failures:
+        if failure:
+            raise MeasureError(failure)
+    return places

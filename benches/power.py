@@ -8,8 +8,6 @@ from meas import figures, waves  # noqa: E402
 from meas.waves import MeasureError, load  # noqa: E402
 from benches import points as bench_points  # noqa: E402
 
-CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "obuf", "cmp", "vbuf",
-         "decap", "lshift", "lshift_s")
 
 NAMES = ["time", "i(vdd)", "i(vddd)", "v(iref)", "i(vsense)", "v(valid)"]
 IREF = 10e-6
@@ -34,7 +32,7 @@ def power_mw(path, vdd, vddd):
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    bench_points.check_netlist(CELLS)
+    bench_points.check_netlist(bench_points.MACRO_CELLS)
     folders = bench_points.run("benches/power.sp", {"current_50n": {"iinv": "50n"}, "current_5m": {"iinv": "5m"}})
     totals = [power_mw(folder / "out.dat", vdd, vddd) for folder in folders]
     print(f"total_mw = {figures.worst(totals, 'max'):.4f}")

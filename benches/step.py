@@ -9,8 +9,6 @@ from meas import figures  # noqa: E402
 from meas.waves import MeasureError, load  # noqa: E402
 from benches import points as bench_points  # noqa: E402
 
-CELLS = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "obuf", "cmp", "vbuf",
-         "decap", "lshift", "lshift_s")
 
 NAMES = ["time", "v(vout0)", "v(vout1)", "v(vout2)", "v(range0)", "v(range1)", "v(valid)", "v(ovr)", "i(vsense)"]
 
@@ -33,7 +31,7 @@ def main():
     parser.add_argument("--startup", action="store_true", help="the third run ramps the supplies instead of stepping")
     options = parser.parse_args()
     vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
-    bench_points.check_netlist(CELLS)
+    bench_points.check_netlist(bench_points.MACRO_CELLS)
 
     # References over four conversions from their operating points, then the step or the ramp
     short = {"tlen": "{tfirst+4*400n}"}
@@ -43,7 +41,7 @@ def main():
     else:
         runs = {"zero": {"ia": "0", "ib": "0", **short}, "final": {"ia": "{ito}", "ib": "{ito}", **short}, "step": {}}
     # the step run is 42 us long on step_low and startup
-    folders = bench_points.run(options.deck, runs, timeout_minutes=45)
+    folders = bench_points.run(options.deck, runs)
     zero, final, run = (records_of(folder / "out.dat", vddd) for folder in folders)
     if not zero or not final:
         raise MeasureError("a reference run gave no conversion")

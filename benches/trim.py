@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -9,12 +10,15 @@ sys.path.insert(0, str(ROOT))
 
 from meas import figures  # noqa: E402
 from meas.waves import MeasureError  # noqa: E402
-from benches.points import SPICEINIT, check_netlist  # noqa: E402
+from benches.points import SPICEINIT, check_netlist, workers  # noqa: E402
 
 # Overlap currents: a tenth and half of the lower range's clamp
 OVERLAP01 = ("2u", "10u")
 OVERLAP12 = ("32u", "160u")
 CURRENTS = OVERLAP01 + OVERLAP12
+# One DC sweep climbs through these by index, each point starting from the last; steps of at
+# most 1.6 times keep Newton near its previous point, and every overlap current is a point
+SWEEP = ("2u", "3u", "4.5u", "6.5u", "10u", "15u", "22u", "32u", "50u", "75u", "110u", "160u")
 INTEGRATION = figures.INTEGRATION_NS * 1e-9
 
 TRIM_POINT = (27.0, 3.3)
@@ -31,17 +35,18 @@ DECK = """* trim point at {temp} C and {vdd} V
 .param vdd={vdd}
 
 Vdd vdd 0 {vdd}
+Vddd vddd 0 {{vddd}}
 Iref 0 iref 10u
 Ciref iref 0 1p
 XBIAS iref vx vth vref vsw iba ibc ibl0 ibl1 ibb0 ibb1 ibb2 ibk0 ibk1 ibk2
-+ ibv0 ibv1 ibv2 ibv3 ibv4 ibv5 ibv6 ibv7 ibv8 vdd 0 bias
++ ibv0 ibv1 ibv2 ibv3 ibv4 ibv5 ibv6 ibv7 ibv8 vrefq tmr tap tap vdd 0 bias
 {loads}
 
 * splitter with its loop, cascode drains held at mid-swing of the integrators
-.param iinv=2u
-Iin iin 0 {{iinv}}
+Vpoint point 0 0
+Biin iin 0 i=pwl(v(point), {sweep})
 Cin iin 0 2p
-XFE iin vx out0 out1 out2 vdd 0 iba ibc ibl0 ibl1 frontend
+XFE iin vx out0 out1 out2 vdd 0 iba ibc ibl0 ibl1 vddd cl0 cl1 frontend
 Vo0 out0 0 1.9
 Vo1 out1 0 1.9
 Vo2 out2 0 1.9
@@ -68,15 +73,9 @@ let k0 = 1/(2*pi*1e6*mag(v(c0)))
 let k1 = 1/(2*pi*1e6*mag(v(c1)))
 let k2 = 1/(2*pi*1e6*mag(v(c2)))
 echo trim cap $&k0 $&k1 $&k2
-foreach current {currents}
-  alterparam iinv=$current
-  reset
-  op
-  let i0 = -i(vo0)
-  let i1 = -i(vo1)
-  let i2 = -i(vo2)
-  echo trim point $current $&i0 $&i1 $&i2
-end
+* one DC sweep through the overlap currents, each point starting from the last
+dc Vpoint 0 {last} 1
+{picks}
 .endc
 .end
 """
@@ -86,6 +85,17 @@ LOADS = "\n".join([f"Vl{n} {n} 0 {v}" for n, v in
                    [("ibb0", 1.5), ("ibb1", 1.5), ("ibb2", 1.5), ("ibk0", 1), ("ibk1", 1), ("ibk2", 1)]
                    + [(f"ibv{k}", 2) for k in range(9)]])
 
+# The readings at the overlap currents, picked from the sweep by index
+def picks():
+    lines = []
+    for current in CURRENTS:
+        index = SWEEP.index(current)
+        lines += [f"let i{k}_{index} = -i(vo{k})[{index}]" for k in range(3)]
+        lines.append(f"echo trim point {current} $&i0_{index} $&i1_{index} $&i2_{index}")
+    return "\n".join(lines)
+
+
+PICKS = picks()
 POINT = re.compile(r"^trim point (\S+) (\S+) (\S+) (\S+)\s*$")
 CAPS = re.compile(r"^trim cap (\S+) (\S+) (\S+)\s*$")
 
@@ -97,12 +107,17 @@ def bits(code, count):
 
 def simulate(folder, name, temp, vdd, codes):
     deck = DECK.format(temp=temp, vdd=vdd, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, loads=LOADS, currents=" ".join(CURRENTS),
+                       root=ROOT, loads=LOADS, sweep=", ".join(f"{k},{value}" for k, value in enumerate(SWEEP)),
+                       last=len(SWEEP) - 1, picks=PICKS,
                        bits1=bits(codes["fine1"], 5) + " " + bits(codes["coarse1"], 3),
                        bits2=bits(codes["fine2"], 5) + " " + bits(codes["coarse2"], 4))
-    (folder / f"{name}.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=900)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    place = folder / name
+    place.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (place / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    (place / "run.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, capture_output=True, text=True)
+    (place / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {run.returncode}")
     caps, points = None, {}
@@ -139,21 +154,19 @@ def trim(folder, caps, points, upper, codes):
     values = [reading(points, caps, current, index) for index in (lower, upper) for current in overlap]
     args = [f"+lo_a={values[0]:.9e}", f"+lo_b={values[1]:.9e}", f"+hi_a={values[2]:.9e}", f"+hi_b={values[3]:.9e}",
             f"+range={upper}", f"+fine={codes[f'fine{upper}']}", f"+coarse={codes[f'coarse{upper}']}"]
-    run = subprocess.run(["vvp", "-n", str(ROOT / "build/rtl/trim_calc.vvp"), *args], capture_output=True, text=True, timeout=60)
+    run = subprocess.run(["vvp", "-n", str(ROOT / "build/rtl/trim_calc.vvp"), *args], capture_output=True, text=True)
     found = dict(re.findall(r"^(fine|coarse|ok) = (-?\d+)$", run.stdout, re.M))
     if run.returncode != 0 or found.get("ok") != "1" or "fine" not in found or "coarse" not in found:
         raise MeasureError(f"the trim task refused Range {upper}: {run.stdout.strip()}")
     return int(found["fine"]), int(found["coarse"])
 
 
-NEEDED = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2")
+NEEDED = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "clampdet")
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     check_netlist(NEEDED)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
     nominal = figures.ratios()
     codes = dict(CENTRE)
 
@@ -167,9 +180,12 @@ def main():
     codes["fine2"], codes["coarse2"] = trim(folder, caps, points, 2, codes)
     print("codes: Range 1 fine {fine1} coarse {coarse1}, Range 2 fine {fine2} coarse {coarse2}".format(**codes))
 
+    # The checks run side by side
+    with ThreadPoolExecutor(max_workers=workers(len(CHECKS))) as pool:
+        runs = [pool.submit(simulate, folder, f"check_{temp:g}C_{vdd:g}V", temp, vdd, codes) for temp, vdd in CHECKS]
     errors = []
-    for temp, vdd in CHECKS:
-        caps, points = simulate(folder, f"check_{temp:g}C_{vdd:g}V", temp, vdd, codes)
+    for (temp, vdd), done in zip(CHECKS, runs):
+        caps, points = done.result()
         r01, r12 = ratios(caps, points)
         e01, e12 = (r01 / nominal[0] - 1) * 100, (r12 / nominal[1] - 1) * 100
         print(f"after trim at {temp:g} C, {vdd:g} V: ratio errors {e01:+.4f} % and {e12:+.4f} %")
@@ -180,6 +196,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, KeyError) as error:
         print(f"trim: {error}")
         sys.exit(1)

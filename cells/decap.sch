@@ -4,9 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C[3:0] model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-T {four 5 pF plates, each under 75 um a side: 20 pF on a reference} 40 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=P}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=M}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=P}
-C {iopin.sym} -200 -170 0 0 {name=p2 lab=M}
+N -200 -100 0 -100 {}
+N 0 -100 0 -30 {}
+N -200 100 0 100 {}
+N 0 100 0 30 {}
+T {50 pF: ten 5 pF plates, each under 75 um a side.
+Three of them decouple a VRST copy} 40 -20 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -100 0 0 {name=p1 lab=P}
+C {iopin.sym} -200 100 0 0 {name=p2 lab=M}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C model=cap_cmim w=58e-6 l=58e-6 m=10 spiceprefix=X}

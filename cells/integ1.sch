@@ -4,271 +4,478 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MSI l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {steer to integrator, 20u keeps the drop near 0.1 V at 35 uA and 1.4 V} -60 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=CAS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SI_N}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=INT}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MSR l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {steer to rail, 1 k at 2.3 V holds CAS within 35 mV of RAIL} 340 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=CAS}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=SR_N}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=RAIL}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MRR l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {reset to rail, 6u settles 0.9 V in 125 ns from the lowest level} 740 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=INT}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=RR_N}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=RAIL}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MRV l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {reset to VRST copy, 24u gives a time constant near 2 ns with the hold joined} 1140 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=INT}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=RV_N}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VRSTC}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MTA l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS half of the hold A switch, 40u keeps the hold lag near 0.1% of the ramp at 2.3 V} 1540 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=HA}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TA_N}
-C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=INT}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 0 0 0 {name=MIAP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {inverter for the NMOS half of the hold A switch} 1940 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=TA_N}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=TA}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MIAN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {inverter for the NMOS half of the hold A switch} 2340 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=TA}
-C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=TA_N}
-C {lab_pin.sym} 2420 30 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MNA l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS half of the hold A switch, 5u carries the hold current near 1.4 V where the PMOS fades and balances its charge} 2740 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=INT}
-C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=TA}
-C {lab_pin.sym} 2820 30 0 0 {name=l31 lab=HA}
-C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MDA l=0.45u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {dummy at 70% of MTA, the hold share of its channel charge, taken back as SR_N falls at 200 ns} -60 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=HA}
-C {lab_pin.sym} -20 300 0 0 {name=l34 lab=SR_N}
-C {lab_pin.sym} 20 330 0 0 {name=l35 lab=HA}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 300 0 0 {name=MBA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {hold A to buffer, carries only the input charge of SEL} 340 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 270 0 0 {name=l37 lab=HA}
-C {lab_pin.sym} 380 300 0 0 {name=l38 lab=BA_N}
-C {lab_pin.sym} 420 330 0 0 {name=l39 lab=SEL}
-C {lab_pin.sym} 420 300 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 300 0 0 {name=MHA l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {hold A reset, 400 ns to settle 2.94 pF from 1.3 V} 740 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l41 lab=HA}
-C {lab_pin.sym} 780 300 0 0 {name=l42 lab=HA_N}
-C {lab_pin.sym} 820 330 0 0 {name=l43 lab=HREF}
-C {lab_pin.sym} 820 300 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=CHA model=cap_cmim w=44.27e-6 l=44.27e-6 m=1 spiceprefix=X}
-T {hold A, 2.94 pF is 70% of C0 for a small sampling kTC} 1140 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 270 0 0 {name=l45 lab=HA}
-C {lab_pin.sym} 1200 330 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=MTB l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS half of the hold B switch, 40u keeps the hold lag near 0.1% of the ramp at 2.3 V} 1540 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l47 lab=HB}
-C {lab_pin.sym} 1580 300 0 0 {name=l48 lab=TB_N}
-C {lab_pin.sym} 1620 330 0 0 {name=l49 lab=INT}
-C {lab_pin.sym} 1620 300 0 0 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MIBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {inverter for the NMOS half of the hold B switch} 1940 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 270 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 1980 300 0 0 {name=l52 lab=TB_N}
-C {lab_pin.sym} 2020 330 0 0 {name=l53 lab=TB}
-C {lab_pin.sym} 2020 300 0 0 {name=l54 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MIBN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {inverter for the NMOS half of the hold B switch} 2340 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 270 0 0 {name=l55 lab=TB}
-C {lab_pin.sym} 2380 300 0 0 {name=l56 lab=TB_N}
-C {lab_pin.sym} 2420 330 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 2420 300 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 300 0 0 {name=MNB l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS half of the hold B switch, 5u carries the hold current near 1.4 V where the PMOS fades and balances its charge} 2740 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 270 0 0 {name=l59 lab=INT}
-C {lab_pin.sym} 2780 300 0 0 {name=l60 lab=TB}
-C {lab_pin.sym} 2820 330 0 0 {name=l61 lab=HB}
-C {lab_pin.sym} 2820 300 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MDB l=0.45u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {dummy at 70% of MTB, the hold share of its channel charge, taken back as SR_N falls at 200 ns} -60 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l63 lab=HB}
-C {lab_pin.sym} -20 600 0 0 {name=l64 lab=SR_N}
-C {lab_pin.sym} 20 630 0 0 {name=l65 lab=HB}
-C {lab_pin.sym} 20 600 0 0 {name=l66 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MBB l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {hold B to buffer, carries only the input charge of SEL} 340 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l67 lab=HB}
-C {lab_pin.sym} 380 600 0 0 {name=l68 lab=BB_N}
-C {lab_pin.sym} 420 630 0 0 {name=l69 lab=SEL}
-C {lab_pin.sym} 420 600 0 0 {name=l70 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MHB l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {hold B reset, 400 ns to settle 2.94 pF from 1.3 V} 740 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l71 lab=HB}
-C {lab_pin.sym} 780 600 0 0 {name=l72 lab=HB_N}
-C {lab_pin.sym} 820 630 0 0 {name=l73 lab=HREF}
-C {lab_pin.sym} 820 600 0 0 {name=l74 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CHB model=cap_cmim w=44.27e-6 l=44.27e-6 m=1 spiceprefix=X}
-T {hold B, 2.94 pF is 70% of C0 for a small sampling kTC} 1140 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 570 0 0 {name=l75 lab=HB}
-C {lab_pin.sym} 1200 630 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CI model=cap_cmim w=13.67e-6 l=13.67e-6 m=1 spiceprefix=X}
-T {fixed part, 0.281 pF, with the hold, 64 trim steps and the switch load C0 at centre code} 1540 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 570 0 0 {name=l77 lab=INT}
-C {lab_pin.sym} 1600 630 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MF0 l=0.45u w=0.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fine bit 0, width in step with the bit so its channel adds the same share to every unit} 1940 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 570 0 0 {name=l79 lab=TF0}
-C {lab_pin.sym} 1980 600 0 0 {name=l80 lab=T_N[0]}
-C {lab_pin.sym} 2020 630 0 0 {name=l81 lab=INT}
-C {lab_pin.sym} 2020 600 0 0 {name=l82 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CF0 model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
-T {1 fine units, each with its share of the switch one step of 0.25% of the nominal} 2340 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 570 0 0 {name=l83 lab=TF0}
-C {lab_pin.sym} 2400 630 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 600 0 0 {name=MF1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fine bit 1, width in step with the bit so its channel adds the same share to every unit} 2740 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 570 0 0 {name=l85 lab=TF1}
-C {lab_pin.sym} 2780 600 0 0 {name=l86 lab=T_N[1]}
-C {lab_pin.sym} 2820 630 0 0 {name=l87 lab=INT}
-C {lab_pin.sym} 2820 600 0 0 {name=l88 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CF1[1:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
-T {2 fine units, each with its share of the switch one step of 0.25% of the nominal} -60 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 870 0 0 {name=l89 lab=TF1}
-C {lab_pin.sym} 0 930 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MF2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fine bit 2, width in step with the bit so its channel adds the same share to every unit} 340 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 0 {name=l91 lab=TF2}
-C {lab_pin.sym} 380 900 0 0 {name=l92 lab=T_N[2]}
-C {lab_pin.sym} 420 930 0 0 {name=l93 lab=INT}
-C {lab_pin.sym} 420 900 0 0 {name=l94 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CF2[3:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
-T {4 fine units, each with its share of the switch one step of 0.25% of the nominal} 740 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 870 0 0 {name=l95 lab=TF2}
-C {lab_pin.sym} 800 930 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MF3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fine bit 3, width in step with the bit so its channel adds the same share to every unit} 1140 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 870 0 0 {name=l97 lab=TF3}
-C {lab_pin.sym} 1180 900 0 0 {name=l98 lab=T_N[3]}
-C {lab_pin.sym} 1220 930 0 0 {name=l99 lab=INT}
-C {lab_pin.sym} 1220 900 0 0 {name=l100 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CF3[7:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
-T {8 fine units, each with its share of the switch one step of 0.25% of the nominal} 1540 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 870 0 0 {name=l101 lab=TF3}
-C {lab_pin.sym} 1600 930 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MF4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {fine bit 4, width in step with the bit so its channel adds the same share to every unit} 1940 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 870 0 0 {name=l103 lab=TF4}
-C {lab_pin.sym} 1980 900 0 0 {name=l104 lab=T_N[4]}
-C {lab_pin.sym} 2020 930 0 0 {name=l105 lab=INT}
-C {lab_pin.sym} 2020 900 0 0 {name=l106 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=CF4[15:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
-T {16 fine units, each with its share of the switch one step of 0.25% of the nominal} 2340 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2400 870 0 0 {name=l107 lab=TF4}
-C {lab_pin.sym} 2400 930 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 900 0 0 {name=MC0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {coarse bit 0, width in step with the bit, RC below 1 ns at 2.3 V} 2740 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 870 0 0 {name=l109 lab=TC0}
-C {lab_pin.sym} 2780 900 0 0 {name=l110 lab=K_N[0]}
-C {lab_pin.sym} 2820 930 0 0 {name=l111 lab=INT}
-C {lab_pin.sym} 2820 900 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CC0 model=cap_cmim w=8.690e-6 l=8.690e-6 m=1 spiceprefix=X}
-T {1 coarse units, each with its share of the switch 12 fine steps (3%)} -60 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 1170 0 0 {name=l113 lab=TC0}
-C {lab_pin.sym} 0 1230 0 0 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MC1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {coarse bit 1, width in step with the bit, RC below 1 ns at 2.3 V} 340 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1170 0 0 {name=l115 lab=TC1}
-C {lab_pin.sym} 380 1200 0 0 {name=l116 lab=K_N[1]}
-C {lab_pin.sym} 420 1230 0 0 {name=l117 lab=INT}
-C {lab_pin.sym} 420 1200 0 0 {name=l118 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CC1[1:0] model=cap_cmim w=8.690e-6 l=8.690e-6 m=1 spiceprefix=X}
-T {2 coarse units, each with its share of the switch 12 fine steps (3%)} 740 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 1170 0 0 {name=l119 lab=TC1}
-C {lab_pin.sym} 800 1230 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MC2 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {coarse bit 2, width in step with the bit, RC below 1 ns at 2.3 V} 1140 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1170 0 0 {name=l121 lab=TC2}
-C {lab_pin.sym} 1180 1200 0 0 {name=l122 lab=K_N[2]}
-C {lab_pin.sym} 1220 1230 0 0 {name=l123 lab=INT}
-C {lab_pin.sym} 1220 1200 0 0 {name=l124 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CC2[3:0] model=cap_cmim w=8.690e-6 l=8.690e-6 m=1 spiceprefix=X}
-T {4 coarse units, each with its share of the switch 12 fine steps (3%)} 1540 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1600 1170 0 0 {name=l125 lab=TC2}
-C {lab_pin.sym} 1600 1230 0 0 {name=l126 lab=VSS}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=CAS}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=RAIL}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=VRSTC}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=HREF}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=SEL}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=RR_N}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=RV_N}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=SI_N}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=SR_N}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=TA_N}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=TB_N}
-C {iopin.sym} -400 440 0 0 {name=p12 lab=BA_N}
-C {iopin.sym} -400 480 0 0 {name=p13 lab=BB_N}
-C {iopin.sym} -400 520 0 0 {name=p14 lab=HA_N}
-C {iopin.sym} -400 560 0 0 {name=p15 lab=HB_N}
-C {iopin.sym} -400 600 0 0 {name=p16 lab=T_N[4:0]}
-C {iopin.sym} -400 640 0 0 {name=p17 lab=K_N[2:0]}
-C {iopin.sym} -400 680 0 0 {name=p18 lab=VDD}
-C {iopin.sym} -400 720 0 0 {name=p19 lab=VSS}
-T {TRIM PARKING} 1980 2320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2400 0 0 {name=MPF0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {parks the unused plate at VSS} 2040 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 2370 0 0 {name=l127 lab=TF0}
-C {lab_pin.sym} 1980 2400 0 0 {name=l128 lab=T_N[0]}
-C {lab_pin.sym} 2020 2430 0 0 {name=l129 lab=VSS}
-C {lab_pin.sym} 2020 2400 0 0 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2250 2400 0 0 {name=MPF1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 2290 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2270 2370 0 0 {name=l131 lab=TF1}
-C {lab_pin.sym} 2230 2400 0 0 {name=l132 lab=T_N[1]}
-C {lab_pin.sym} 2270 2430 0 0 {name=l133 lab=VSS}
-C {lab_pin.sym} 2270 2400 0 0 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 2400 0 0 {name=MPF2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 2540 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2520 2370 0 0 {name=l135 lab=TF2}
-C {lab_pin.sym} 2480 2400 0 0 {name=l136 lab=T_N[2]}
-C {lab_pin.sym} 2520 2430 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 2520 2400 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2750 2400 0 0 {name=MPF3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 2790 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2770 2370 0 0 {name=l139 lab=TF3}
-C {lab_pin.sym} 2730 2400 0 0 {name=l140 lab=T_N[3]}
-C {lab_pin.sym} 2770 2430 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 2770 2400 0 0 {name=l142 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 2400 0 0 {name=MPF4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 3040 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3020 2370 0 0 {name=l143 lab=TF4}
-C {lab_pin.sym} 2980 2400 0 0 {name=l144 lab=T_N[4]}
-C {lab_pin.sym} 3020 2430 0 0 {name=l145 lab=VSS}
-C {lab_pin.sym} 3020 2400 0 0 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3250 2400 0 0 {name=MPC0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 3290 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3270 2370 0 0 {name=l147 lab=TC0}
-C {lab_pin.sym} 3230 2400 0 0 {name=l148 lab=K_N[0]}
-C {lab_pin.sym} 3270 2430 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 3270 2400 0 0 {name=l150 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 2400 0 0 {name=MPC1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 3540 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3520 2370 0 0 {name=l151 lab=TC1}
-C {lab_pin.sym} 3480 2400 0 0 {name=l152 lab=K_N[1]}
-C {lab_pin.sym} 3520 2430 0 0 {name=l153 lab=VSS}
-C {lab_pin.sym} 3520 2400 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3750 2400 0 0 {name=MPC2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {minimum: the plate it parks is static} 3790 2380 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3770 2370 0 0 {name=l155 lab=TC2}
-C {lab_pin.sym} 3730 2400 0 0 {name=l156 lab=K_N[2]}
-C {lab_pin.sym} 3770 2430 0 0 {name=l157 lab=VSS}
-C {lab_pin.sym} 3770 2400 0 0 {name=l158 lab=VSS}
+T {CONTROL} -1020 -320 0 0 0.25 0.25 {}
+T {MSR: steer to rail, 1 k at 2.3 V holds CAS
+within 35 mV of RAIL} 130 -590 0 0 0.2 0.2 {}
+T {MSI: steer to integrator, 20u keeps the drop
+near 0.1 V at 35 uA and 1.4 V} 580 -490 0 0 0.2 0.2 {}
+T {MRV: reset to VRST copy, 24u gives a time
+constant near 2 ns with the hold joined} 1030 -450 0 0 0.2 0.2 {}
+T {CI: fixed part, 0.281 pF, with the hold,
+64 trim steps and the switch load C0 at
+centre code} 230 40 0 0 0.2 0.2 {}
+T {MF0 to MF4: width in step with the bit, so its channel adds the same share to every unit.
+CF0 to CF4: 1, 2, 4, 8 and 16 fine units, each with its share of the switch one step of
+0.25% of the nominal.} 1400 -330 0 0 0.2 0.2 {}
+T {FINE TRIM} 1400 -360 0 0 0.25 0.25 {}
+T {COARSE TRIM} 2800 -360 0 0 0.25 0.25 {}
+T {MC0 to MC2: width in step with the bit, RC below 1 ns at 2.3 V. CC0 to CC2: 1, 2 and 4
+coarse units, each with its share of the switch 12 fine steps (3%).} 2800 -330 0 0 0.2 0.2 {}
+T {MPF0 to MPF4 and MPC0 to MPC2 park the unused plate at VSS. Minimum size, because the
+plate each parks is static.} 1400 -260 0 0 0.2 0.2 {}
+T {MIAP, MIAN: inverter for the
+NMOS half of the hold A switch} 4040 -650 0 0 0.2 0.2 {}
+T {MNA: NMOS half of the hold A switch, 5u
+carries the hold current near 1.4 V
+where the PMOS fades and balances its
+charge} 4060 280 0 0 0.2 0.2 {}
+T {MTA: PMOS half of the hold A switch, 40u
+keeps the hold lag near 0.1% of the ramp
+at 2.3 V} 4060 370 0 0 0.2 0.2 {}
+T {MDA: dummy at 70% of MTA, the hold
+share of its channel charge, taken
+back as SR_N falls at 200 ns} 4440 280 0 0 0.2 0.2 {}
+T {CHA: hold A, 2.94 pF is
+70% of C0 for a small
+sampling kTC} 4815 280 0 0 0.2 0.2 {}
+T {MHA: hold A reset, 8u settles the buffer's
+input charge within 12.5 ns of the swap} 4940 280 0 0 0.2 0.2 {}
+T {MBA: hold A to buffer,
+carries only the input
+charge of SEL} 5160 280 0 0 0.2 0.2 {}
+T {MIBP, MIBN: inverter for the
+NMOS half of the hold B switch} 5490 -650 0 0 0.2 0.2 {}
+T {MNB: NMOS half of the hold B switch, 5u
+carries the hold current near 1.4 V
+where the PMOS fades and balances its
+charge} 5510 280 0 0 0.2 0.2 {}
+T {MTB: PMOS half of the hold B switch, 40u
+keeps the hold lag near 0.1% of the ramp
+at 2.3 V} 5510 370 0 0 0.2 0.2 {}
+T {MDB: dummy at 70% of MTB, the hold
+share of its channel charge, taken
+back as SR_N falls at 200 ns} 5890 280 0 0 0.2 0.2 {}
+T {CHB: hold B, 2.94 pF is
+70% of C0 for a small
+sampling kTC} 6265 280 0 0 0.2 0.2 {}
+T {MHB: hold B reset, 8u settles the buffer's
+input charge within 12.5 ns of the swap} 6390 280 0 0 0.2 0.2 {}
+T {MBB: hold B to buffer,
+carries only the input
+charge of SEL} 6610 280 0 0 0.2 0.2 {}
+T {ESTIMATED WIRE LOADS} -880 580 0 0 0.25 0.25 {}
+T {Estimates of routing at 0.15 fF per um, from the route length that each net will have in a compact
+layout of the cell (below each capacitor). CW_CAS is the part of the cascode drain route inside the cell.
+A trim plate route is a 6 um feed plus 3 um per fine unit or 10 um per coarse unit.
+They are dropped once the cell is drawn.} -880 600 0 0 0.18 0.18 {}
+T {160 um} -855 755 0 0 0.18 0.18 {}
+T {40 um} -705 755 0 0 0.18 0.18 {}
+T {40 um} -555 755 0 0 0.18 0.18 {}
+T {25 um} -405 755 0 0 0.18 0.18 {}
+T {10 um} -255 755 0 0 0.18 0.18 {}
+T {10 um} -105 755 0 0 0.18 0.18 {}
+T {9 um} 45 755 0 0 0.18 0.18 {}
+T {12 um} 195 755 0 0 0.18 0.18 {}
+T {18 um} 345 755 0 0 0.18 0.18 {}
+T {30 um} 495 755 0 0 0.18 0.18 {}
+T {54 um} 645 755 0 0 0.18 0.18 {}
+T {16 um} 795 755 0 0 0.18 0.18 {}
+T {26 um} 945 755 0 0 0.18 0.18 {}
+T {46 um} 1095 755 0 0 0.18 0.18 {}
+L 4 -900 570 1240 570 {dash=5}
+L 4 1240 570 1240 830 {dash=5}
+L 4 1240 830 -900 830 {dash=5}
+L 4 -900 830 -900 570 {dash=5}
+C {ipin.sym} -900 -620 0 0 {name=p1 lab=CAS}
+C {iopin.sym} -900 -500 0 1 {name=p2 lab=RAIL}
+C {ipin.sym} -900 -680 0 0 {name=p3 lab=VRSTC}
+C {ipin.sym} -900 -380 0 0 {name=p4 lab=HREF}
+C {opin.sym} 6950 240 0 0 {name=p5 lab=SEL}
+C {ipin.sym} -900 -260 0 0 {name=p6 lab=RR_N}
+C {ipin.sym} -900 -210 0 0 {name=p7 lab=RV_N}
+C {ipin.sym} -900 -160 0 0 {name=p8 lab=SI_N}
+C {ipin.sym} -900 -110 0 0 {name=p9 lab=SR_N}
+C {ipin.sym} -900 -60 0 0 {name=p10 lab=TA_N}
+C {ipin.sym} -900 -10 0 0 {name=p11 lab=TB_N}
+C {ipin.sym} -900 40 0 0 {name=p12 lab=BA_N}
+C {ipin.sym} -900 90 0 0 {name=p13 lab=BB_N}
+C {ipin.sym} -900 140 0 0 {name=p14 lab=HA_N}
+C {ipin.sym} -900 190 0 0 {name=p15 lab=HB_N}
+C {ipin.sym} -900 240 0 0 {name=p16 lab=T_N[4:0]}
+C {ipin.sym} -900 290 0 0 {name=p17 lab=K_N[2:0]}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -560 0 0 {name=MSR l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 -460 0 0 {name=MSI l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -420 2 1 {name=MRV l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -560 0 0 {name=l1 lab=SR_N}
+C {lab_pin.sym} 20 -560 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 430 -460 0 0 {name=l5 lab=SI_N}
+C {lab_pin.sym} 470 -460 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 880 -420 0 0 {name=l7 lab=RV_N}
+C {lab_pin.sym} 920 -420 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 200 -60 0 0 {name=CI model=cap_cmim w=13.67e-6 l=13.67e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -80 2 1 {name=MF0 l=0.45u w=0.25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 120 0 0 {name=MPF0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 120 0 0 {name=CF0 model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -80 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 660 20 0 0 {name=l10 lab=T_N[0]}
+C {lab_wire.sym} 800 20 0 0 {name=l11 lab=TF0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -80 2 1 {name=MF1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 120 0 0 {name=MPF1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 120 0 0 {name=CF1[1:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -80 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} 1060 20 0 0 {name=l13 lab=T_N[1]}
+C {lab_wire.sym} 1200 20 0 0 {name=l14 lab=TF1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -80 2 1 {name=MF2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 120 0 0 {name=MPF2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 120 0 0 {name=CF2[3:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -80 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 1460 20 0 0 {name=l16 lab=T_N[2]}
+C {lab_wire.sym} 1600 20 0 0 {name=l17 lab=TF2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -80 2 1 {name=MF3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 120 0 0 {name=MPF3 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 120 0 0 {name=CF3[7:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1920 -80 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 1860 20 0 0 {name=l19 lab=T_N[3]}
+C {lab_wire.sym} 2000 20 0 0 {name=l20 lab=TF3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -80 2 1 {name=MF4 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 120 0 0 {name=MPF4 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2480 120 0 0 {name=CF4[15:0] model=cap_cmim w=2.500e-6 l=2.500e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2320 -80 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 2260 20 0 0 {name=l22 lab=T_N[4]}
+C {lab_wire.sym} 2400 20 0 0 {name=l23 lab=TF4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 -80 2 1 {name=MC0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 120 0 0 {name=MPC0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2880 120 0 0 {name=CC0 model=cap_cmim w=8.690e-6 l=8.690e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2720 -80 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 2660 20 0 0 {name=l25 lab=K_N[0]}
+C {lab_wire.sym} 2800 20 0 0 {name=l26 lab=TC0}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -80 2 1 {name=MC1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 120 0 0 {name=MPC1 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3280 120 0 0 {name=CC1[1:0] model=cap_cmim w=8.690e-6 l=8.690e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3120 -80 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 3060 20 0 0 {name=l28 lab=K_N[1]}
+C {lab_wire.sym} 3200 20 0 0 {name=l29 lab=TC1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -80 2 1 {name=MC2 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 120 0 0 {name=MPC2 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3680 120 0 0 {name=CC2[3:0] model=cap_cmim w=8.690e-6 l=8.690e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3520 -80 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 3460 20 0 0 {name=l31 lab=K_N[2]}
+C {lab_wire.sym} 3600 20 0 0 {name=l32 lab=TC2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -620 0 0 {name=MIAP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 -500 0 0 {name=MIAN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -440 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 3860 -560 0 0 {name=l34 lab=TA_N}
+C {lab_pin.sym} 4040 -560 0 1 {name=l35 lab=TA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4100 -80 0 0 {name=MNA l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 -80 2 1 {name=MTA l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4080 -80 0 0 {name=l36 lab=TA}
+C {lab_pin.sym} 4280 -80 0 0 {name=l37 lab=TA_N}
+C {lab_pin.sym} 4120 -80 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 4320 -80 0 1 {name=l39 lab=VDD}
+C {lab_wire.sym} 4400 0 0 0 {name=l40 lab=HA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4560 100 0 0 {name=MDA l=0.45u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4540 100 0 0 {name=l41 lab=SR_N}
+C {lab_pin.sym} 4580 100 0 1 {name=l42 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 4800 100 0 0 {name=CHA model=cap_cmim w=44.27e-6 l=44.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5000 100 0 0 {name=MHA l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5020 170 0 1 {name=l43 lab=HREF}
+C {lab_pin.sym} 4980 100 0 0 {name=l44 lab=HA_N}
+C {lab_pin.sym} 5020 100 0 1 {name=l45 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 100 0 0 {name=MBA l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5180 100 0 0 {name=l46 lab=BA_N}
+C {lab_pin.sym} 5220 100 0 1 {name=l47 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5350 -620 0 0 {name=MIBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5350 -500 0 0 {name=MIBN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5370 -440 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 5310 -560 0 0 {name=l49 lab=TB_N}
+C {lab_pin.sym} 5490 -560 0 1 {name=l50 lab=TB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5550 -80 0 0 {name=MNB l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5750 -80 2 1 {name=MTB l=0.45u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5530 -80 0 0 {name=l51 lab=TB}
+C {lab_pin.sym} 5730 -80 0 0 {name=l52 lab=TB_N}
+C {lab_pin.sym} 5570 -80 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 5770 -80 0 1 {name=l54 lab=VDD}
+C {lab_wire.sym} 5850 0 0 0 {name=l55 lab=HB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6010 100 0 0 {name=MDB l=0.45u w=28u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5990 100 0 0 {name=l56 lab=SR_N}
+C {lab_pin.sym} 6030 100 0 1 {name=l57 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 6250 100 0 0 {name=CHB model=cap_cmim w=44.27e-6 l=44.27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6450 100 0 0 {name=MHB l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6470 170 0 1 {name=l58 lab=HREF}
+C {lab_pin.sym} 6430 100 0 0 {name=l59 lab=HB_N}
+C {lab_pin.sym} 6470 100 0 1 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6650 100 0 0 {name=MBB l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6630 100 0 0 {name=l61 lab=BB_N}
+C {lab_pin.sym} 6670 100 0 1 {name=l62 lab=VDD}
+C {lab_wire.sym} 120 -160 0 0 {name=l63 lab=INT}
+C {iopin.sym} -900 -760 0 1 {name=p18 lab=VDD}
+C {iopin.sym} -900 460 0 1 {name=p19 lab=VSS}
+C {capa.sym} -840 710 0 0 {name=CW_INT value=24f m=1}
+C {lab_pin.sym} -840 680 0 0 {name=l64 lab=INT}
+C {lab_pin.sym} -840 740 0 0 {name=l65 lab=VSS}
+C {capa.sym} -690 710 0 0 {name=CW_HA value=6f m=1}
+C {lab_pin.sym} -690 680 0 0 {name=l66 lab=HA}
+C {lab_pin.sym} -690 740 0 0 {name=l67 lab=VSS}
+C {capa.sym} -540 710 0 0 {name=CW_HB value=6f m=1}
+C {lab_pin.sym} -540 680 0 0 {name=l68 lab=HB}
+C {lab_pin.sym} -540 740 0 0 {name=l69 lab=VSS}
+C {capa.sym} -390 710 0 0 {name=CW_CAS value=3.75f m=1}
+C {lab_pin.sym} -390 680 0 0 {name=l70 lab=CAS}
+C {lab_pin.sym} -390 740 0 0 {name=l71 lab=VSS}
+C {capa.sym} -240 710 0 0 {name=CW_TA value=1.5f m=1}
+C {lab_pin.sym} -240 680 0 0 {name=l72 lab=TA}
+C {lab_pin.sym} -240 740 0 0 {name=l73 lab=VSS}
+C {capa.sym} -90 710 0 0 {name=CW_TB value=1.5f m=1}
+C {lab_pin.sym} -90 680 0 0 {name=l74 lab=TB}
+C {lab_pin.sym} -90 740 0 0 {name=l75 lab=VSS}
+C {capa.sym} 60 710 0 0 {name=CW_TF0 value=1.35f m=1}
+C {lab_pin.sym} 60 680 0 0 {name=l76 lab=TF0}
+C {lab_pin.sym} 60 740 0 0 {name=l77 lab=VSS}
+C {capa.sym} 210 710 0 0 {name=CW_TF1 value=1.8f m=1}
+C {lab_pin.sym} 210 680 0 0 {name=l78 lab=TF1}
+C {lab_pin.sym} 210 740 0 0 {name=l79 lab=VSS}
+C {capa.sym} 360 710 0 0 {name=CW_TF2 value=2.7f m=1}
+C {lab_pin.sym} 360 680 0 0 {name=l80 lab=TF2}
+C {lab_pin.sym} 360 740 0 0 {name=l81 lab=VSS}
+C {capa.sym} 510 710 0 0 {name=CW_TF3 value=4.5f m=1}
+C {lab_pin.sym} 510 680 0 0 {name=l82 lab=TF3}
+C {lab_pin.sym} 510 740 0 0 {name=l83 lab=VSS}
+C {capa.sym} 660 710 0 0 {name=CW_TF4 value=8.1f m=1}
+C {lab_pin.sym} 660 680 0 0 {name=l84 lab=TF4}
+C {lab_pin.sym} 660 740 0 0 {name=l85 lab=VSS}
+C {capa.sym} 810 710 0 0 {name=CW_TC0 value=2.4f m=1}
+C {lab_pin.sym} 810 680 0 0 {name=l86 lab=TC0}
+C {lab_pin.sym} 810 740 0 0 {name=l87 lab=VSS}
+C {capa.sym} 960 710 0 0 {name=CW_TC1 value=3.9f m=1}
+C {lab_pin.sym} 960 680 0 0 {name=l88 lab=TC1}
+C {lab_pin.sym} 960 740 0 0 {name=l89 lab=VSS}
+C {capa.sym} 1110 710 0 0 {name=CW_TC2 value=6.9f m=1}
+C {lab_pin.sym} 1110 680 0 0 {name=l90 lab=TC2}
+C {lab_pin.sym} 1110 740 0 0 {name=l91 lab=VSS}
+N -900 -620 20 -620 {}
+N 20 -620 470 -620 {}
+N 470 -620 470 -490 {}
+N 20 -620 20 -590 {}
+N -900 -500 20 -500 {}
+N 20 -530 20 -500 {}
+N 470 -430 470 -160 {}
+N -900 -680 920 -680 {}
+N 920 -680 920 -450 {}
+N 920 -390 920 -160 {}
+N 200 -160 200 -90 {}
+N 200 -30 200 460 {}
+N 720 -160 720 -110 {}
+N 720 -50 720 20 {}
+N 720 20 720 90 {}
+N 720 20 800 20 {}
+N 800 20 880 20 {}
+N 880 20 880 90 {}
+N 880 150 880 460 {}
+N 720 120 720 150 {}
+N 720 150 720 460 {}
+N 660 -80 680 -80 {}
+N 660 -80 660 20 {}
+N 660 20 660 120 {}
+N 660 120 680 120 {}
+N 1120 -160 1120 -110 {}
+N 1120 -50 1120 20 {}
+N 1120 20 1120 90 {}
+N 1120 20 1200 20 {}
+N 1200 20 1280 20 {}
+N 1280 20 1280 90 {}
+N 1280 150 1280 460 {}
+N 1120 120 1120 150 {}
+N 1120 150 1120 460 {}
+N 1060 -80 1080 -80 {}
+N 1060 -80 1060 20 {}
+N 1060 20 1060 120 {}
+N 1060 120 1080 120 {}
+N 1520 -160 1520 -110 {}
+N 1520 -50 1520 20 {}
+N 1520 20 1520 90 {}
+N 1520 20 1600 20 {}
+N 1600 20 1680 20 {}
+N 1680 20 1680 90 {}
+N 1680 150 1680 460 {}
+N 1520 120 1520 150 {}
+N 1520 150 1520 460 {}
+N 1460 -80 1480 -80 {}
+N 1460 -80 1460 20 {}
+N 1460 20 1460 120 {}
+N 1460 120 1480 120 {}
+N 1920 -160 1920 -110 {}
+N 1920 -50 1920 20 {}
+N 1920 20 1920 90 {}
+N 1920 20 2000 20 {}
+N 2000 20 2080 20 {}
+N 2080 20 2080 90 {}
+N 2080 150 2080 460 {}
+N 1920 120 1920 150 {}
+N 1920 150 1920 460 {}
+N 1860 -80 1880 -80 {}
+N 1860 -80 1860 20 {}
+N 1860 20 1860 120 {}
+N 1860 120 1880 120 {}
+N 2320 -160 2320 -110 {}
+N 2320 -50 2320 20 {}
+N 2320 20 2320 90 {}
+N 2320 20 2400 20 {}
+N 2400 20 2480 20 {}
+N 2480 20 2480 90 {}
+N 2480 150 2480 460 {}
+N 2320 120 2320 150 {}
+N 2320 150 2320 460 {}
+N 2260 -80 2280 -80 {}
+N 2260 -80 2260 20 {}
+N 2260 20 2260 120 {}
+N 2260 120 2280 120 {}
+N 2720 -160 2720 -110 {}
+N 2720 -50 2720 20 {}
+N 2720 20 2720 90 {}
+N 2720 20 2800 20 {}
+N 2800 20 2880 20 {}
+N 2880 20 2880 90 {}
+N 2880 150 2880 460 {}
+N 2720 120 2720 150 {}
+N 2720 150 2720 460 {}
+N 2660 -80 2680 -80 {}
+N 2660 -80 2660 20 {}
+N 2660 20 2660 120 {}
+N 2660 120 2680 120 {}
+N 3120 -160 3120 -110 {}
+N 3120 -50 3120 20 {}
+N 3120 20 3120 90 {}
+N 3120 20 3200 20 {}
+N 3200 20 3280 20 {}
+N 3280 20 3280 90 {}
+N 3280 150 3280 460 {}
+N 3120 120 3120 150 {}
+N 3120 150 3120 460 {}
+N 3060 -80 3080 -80 {}
+N 3060 -80 3060 20 {}
+N 3060 20 3060 120 {}
+N 3060 120 3080 120 {}
+N 3520 -160 3520 -110 {}
+N 3520 -50 3520 20 {}
+N 3520 20 3520 90 {}
+N 3520 20 3600 20 {}
+N 3600 20 3680 20 {}
+N 3680 20 3680 90 {}
+N 3680 150 3680 460 {}
+N 3520 120 3520 150 {}
+N 3520 150 3520 460 {}
+N 3460 -80 3480 -80 {}
+N 3460 -80 3460 20 {}
+N 3460 20 3460 120 {}
+N 3460 120 3480 120 {}
+N 3920 -650 3920 -620 {}
+N 3920 -760 3920 -650 {}
+N 3920 -500 3920 -470 {}
+N 3920 -470 3920 -440 {}
+N 3860 -620 3880 -620 {}
+N 3860 -620 3860 -560 {}
+N 3860 -560 3860 -500 {}
+N 3860 -500 3880 -500 {}
+N 3920 -590 3920 -560 {}
+N 3920 -560 3920 -530 {}
+N 3920 -560 4040 -560 {}
+N 4120 -160 4120 -110 {}
+N 4320 -160 4320 -110 {}
+N 4120 -50 4120 0 {}
+N 4120 0 4320 0 {}
+N 4320 0 4400 0 {}
+N 4400 0 4460 0 {}
+N 4460 0 4580 0 {}
+N 4580 0 4800 0 {}
+N 4800 0 5020 0 {}
+N 5020 0 5220 0 {}
+N 4320 -50 4320 0 {}
+N 4580 0 4580 70 {}
+N 4580 130 4580 160 {}
+N 4460 160 4580 160 {}
+N 4460 0 4460 160 {}
+N 4800 0 4800 70 {}
+N 4800 130 4800 460 {}
+N 5020 0 5020 70 {}
+N 5020 130 5020 170 {}
+N 5220 0 5220 70 {}
+N 5220 130 5220 240 {}
+N 5370 -650 5370 -620 {}
+N 5370 -760 5370 -650 {}
+N 5370 -500 5370 -470 {}
+N 5370 -470 5370 -440 {}
+N 5310 -620 5330 -620 {}
+N 5310 -620 5310 -560 {}
+N 5310 -560 5310 -500 {}
+N 5310 -500 5330 -500 {}
+N 5370 -590 5370 -560 {}
+N 5370 -560 5370 -530 {}
+N 5370 -560 5490 -560 {}
+N 5570 -160 5570 -110 {}
+N 5770 -160 5770 -110 {}
+N 5570 -50 5570 0 {}
+N 5570 0 5770 0 {}
+N 5770 0 5850 0 {}
+N 5850 0 5910 0 {}
+N 5910 0 6030 0 {}
+N 6030 0 6250 0 {}
+N 6250 0 6470 0 {}
+N 6470 0 6670 0 {}
+N 5770 -50 5770 0 {}
+N 6030 0 6030 70 {}
+N 6030 130 6030 160 {}
+N 5910 160 6030 160 {}
+N 5910 0 5910 160 {}
+N 6250 0 6250 70 {}
+N 6250 130 6250 460 {}
+N 6470 0 6470 70 {}
+N 6470 130 6470 170 {}
+N 6670 0 6670 70 {}
+N 6670 130 6670 240 {}
+N 5220 240 6670 240 {}
+N 6670 240 6950 240 {}
+N 120 -160 200 -160 {}
+N 200 -160 470 -160 {}
+N 470 -160 720 -160 {}
+N 720 -160 920 -160 {}
+N 920 -160 1120 -160 {}
+N 1120 -160 1520 -160 {}
+N 1520 -160 1920 -160 {}
+N 1920 -160 2320 -160 {}
+N 2320 -160 2720 -160 {}
+N 2720 -160 3120 -160 {}
+N 3120 -160 3520 -160 {}
+N 3520 -160 4120 -160 {}
+N 4120 -160 4320 -160 {}
+N 4320 -160 5570 -160 {}
+N 5570 -160 5770 -160 {}
+N -900 -760 3920 -760 {}
+N 3920 -760 5370 -760 {}
+N -900 460 200 460 {}
+N 200 460 720 460 {}
+N 720 460 880 460 {}
+N 880 460 1120 460 {}
+N 1120 460 1280 460 {}
+N 1280 460 1520 460 {}
+N 1520 460 1680 460 {}
+N 1680 460 1920 460 {}
+N 1920 460 2080 460 {}
+N 2080 460 2320 460 {}
+N 2320 460 2480 460 {}
+N 2480 460 2720 460 {}
+N 2720 460 2880 460 {}
+N 2880 460 3120 460 {}
+N 3120 460 3280 460 {}
+N 3280 460 3520 460 {}
+N 3520 460 3680 460 {}
+N 3680 460 4800 460 {}
+N 4800 460 6250 460 {}
+N 6250 460 6670 460 {}
+T {MRR: reset to rail, 6u settles 0.9 V in 125 ns
+from the lowest level} 130 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -420 2 1 {name=MRR l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -420 0 0 {name=l3 lab=RR_N}
+C {lab_pin.sym} 20 -420 0 1 {name=l4 lab=VDD}
+N 20 -500 20 -450 {}
+N 20 -390 20 -160 {}
+N 20 -160 120 -160 {}

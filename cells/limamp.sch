@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0[3:0] l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN0 l=4u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {bias input, 2 uA} 60 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNT[3:0] l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2 uA tail} 560 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MNT l=4u w=8u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {4 uA tail} 560 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=IB}
 C {lab_pin.sym} 520 30 0 0 {name=l7 lab=VSS}
@@ -46,8 +46,8 @@ C {lab_pin.sym} 20 370 0 0 {name=l25 lab=VDD}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=X}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 20 400 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MNO[3:0] l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2 uA pull-down holds the dump off} 560 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MNO l=4u w=40u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {20 uA pull-down turns the dump off within 0.1 us of an overload ending} 560 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 370 0 0 {name=l29 lab=OUT}
 C {lab_pin.sym} 480 400 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 520 430 0 0 {name=l31 lab=VSS}
@@ -56,8 +56,8 @@ C {sg13g2_pr/rhigh.sym} 1000 400 0 0 {name=RZ w=0.5e-6 l=6.8e-6 model=rhigh body
 T {20 k moves the Miller zero into the left half plane} 1060 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 370 0 0 {name=l33 lab=X}
 C {lab_pin.sym} 1000 430 0 0 {name=l34 lab=XZ}
-C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {1 pF Miller compensation} 1560 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CC model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+T {0.25 pF Miller compensation, so the dump base slews 16 V per us} 1560 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 370 0 0 {name=l35 lab=XZ}
 C {lab_pin.sym} 1500 430 0 0 {name=l36 lab=OUT}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=IN}

@@ -4,211 +4,278 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {bias diode for the 5 uA from IB} -60 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IB}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNP l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2.5 uA into the PMOS bias diode} 340 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=VBP}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IB}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPB l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS bias diode at 2.5 uA, weak inversion so the top sources need little headroom} 740 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VBP}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=VBP}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPC l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2.5 uA into the NMOS cascode bias} 1140 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBP}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=VCN}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MNCD l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long diode puts VCN about 0.3 V above the mirror gates so MN3 and MN4 stay saturated} 1540 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=VCN}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=VCN}
-C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MNC l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2.5 uA out of the PMOS cascode bias} 1940 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=VCP}
-C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=IB}
-C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPCD l=3u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {splits the 0.4 V above OUT (2.3 V at 2.7 V) between MP4 and MP6, width chosen for the least error change at the slow corner} 2340 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=VCP}
-C {lab_pin.sym} 2420 30 0 0 {name=l27 lab=VCP}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MN1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS pair, 21 uA, small because its gate charge lands in the integrator while the hold is joined} 2740 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 -30 0 0 {name=l29 lab=D1}
-C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=IN}
-C {lab_pin.sym} 2820 30 0 0 {name=l31 lab=TN}
-C {lab_pin.sym} 2820 0 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS pair, 21 uA, small because its gate charge lands in the integrator while the hold is joined} -60 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=D2}
-C {lab_pin.sym} -20 300 0 0 {name=l34 lab=OUT}
-C {lab_pin.sym} 20 330 0 0 {name=l35 lab=TN}
-C {lab_pin.sym} 20 300 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MNC1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {holds the pair drain about 0.3 V above TN, so the FP1 swing of a boost does not reach IN through the gate-drain capacitance} 340 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 270 0 0 {name=l37 lab=FP1}
-C {lab_pin.sym} 380 300 0 0 {name=l38 lab=VCB}
-C {lab_pin.sym} 420 330 0 0 {name=l39 lab=D1}
-C {lab_pin.sym} 420 300 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MNC2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {matches MNC1 and keeps the pair output resistance off FP2} 740 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l41 lab=FP2}
-C {lab_pin.sym} 780 300 0 0 {name=l42 lab=VCB}
-C {lab_pin.sym} 820 330 0 0 {name=l43 lab=D2}
-C {lab_pin.sym} 820 300 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MPCB l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {2.5 uA into the cascode bias diode} 1140 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=VBP}
-C {lab_pin.sym} 1220 330 0 0 {name=l47 lab=VCB}
-C {lab_pin.sym} 1220 300 0 0 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MNCB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long diode on TN, so VCB follows the input common mode} 1540 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 270 0 0 {name=l49 lab=VCB}
-C {lab_pin.sym} 1580 300 0 0 {name=l50 lab=VCB}
-C {lab_pin.sym} 1620 330 0 0 {name=l51 lab=TN}
-C {lab_pin.sym} 1620 300 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MNT l=2u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS tail, 45 uA (2.5 uA of it through MNCB), sets the transconductance that settles the output capacitance} 1940 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 270 0 0 {name=l53 lab=TN}
-C {lab_pin.sym} 1980 300 0 0 {name=l54 lab=IB}
-C {lab_pin.sym} 2020 330 0 0 {name=l55 lab=VSS}
-C {lab_pin.sym} 2020 300 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 300 0 0 {name=MP1 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS pair, small because it works only below 1.5 V} 2340 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 270 0 0 {name=l57 lab=TP}
-C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=IN}
-C {lab_pin.sym} 2420 330 0 0 {name=l59 lab=FN1}
-C {lab_pin.sym} 2420 300 0 0 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 300 0 0 {name=MP2 l=0.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS pair, small because it works only below 1.5 V} 2740 350 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 270 0 0 {name=l61 lab=TP}
-C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=OUT}
-C {lab_pin.sym} 2820 330 0 0 {name=l63 lab=FN2}
-C {lab_pin.sym} 2820 300 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MPT l=1u w=38.4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS tail, 6 uA} -60 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} -20 600 0 0 {name=l66 lab=VBP}
-C {lab_pin.sym} 20 630 0 0 {name=l67 lab=TP}
-C {lab_pin.sym} 20 600 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 600 0 0 {name=MSW l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {takes the PMOS tail once IN passes VSW, so the hand-over does not follow VDD} 340 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l69 lab=TP}
-C {lab_pin.sym} 380 600 0 0 {name=l70 lab=VSW}
-C {lab_pin.sym} 420 630 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 420 600 0 0 {name=l72 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 600 0 0 {name=MP3 l=1u w=179.2u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {top source, 28 uA in weak inversion, 0.15 V saturation voltage} 740 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 780 600 0 0 {name=l74 lab=VBP}
-C {lab_pin.sym} 820 630 0 0 {name=l75 lab=FP1}
-C {lab_pin.sym} 820 600 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=MP4 l=1u w=179.2u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {top source, 28 uA in weak inversion, 0.15 V saturation voltage} 1140 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=VBP}
-C {lab_pin.sym} 1220 630 0 0 {name=l79 lab=FP2}
-C {lab_pin.sym} 1220 600 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MP5 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode, 8 uA, kept smaller than MP6 so FP1 moves fast when MPO turns on} 1540 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 570 0 0 {name=l81 lab=FP1}
-C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=VCP}
-C {lab_pin.sym} 1620 630 0 0 {name=l83 lab=N1}
-C {lab_pin.sym} 1620 600 0 0 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MP6 l=3u w=110u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {PMOS cascode, 8 uA, 3u long for output resistance with 0.2 V across it at the slow corner} 1940 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 570 0 0 {name=l85 lab=FP2}
-C {lab_pin.sym} 1980 600 0 0 {name=l86 lab=VCP}
-C {lab_pin.sym} 2020 630 0 0 {name=l87 lab=OUT}
-C {lab_pin.sym} 2020 600 0 0 {name=l88 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 600 0 0 {name=MN5 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, 8 uA, L of 2u for output resistance} 2340 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 570 0 0 {name=l89 lab=N1}
-C {lab_pin.sym} 2380 600 0 0 {name=l90 lab=VCN}
-C {lab_pin.sym} 2420 630 0 0 {name=l91 lab=FN1}
-C {lab_pin.sym} 2420 600 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MN6 l=2u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {NMOS cascode, 8 uA, L of 2u for output resistance} 2740 650 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 570 0 0 {name=l93 lab=OUT}
-C {lab_pin.sym} 2780 600 0 0 {name=l94 lab=VCN}
-C {lab_pin.sym} 2820 630 0 0 {name=l95 lab=FN2}
-C {lab_pin.sym} 2820 600 0 0 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MN3 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror, 8 uA above the hand-over and 12 uA below} -60 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 870 0 0 {name=l97 lab=FN1}
-C {lab_pin.sym} -20 900 0 0 {name=l98 lab=N1}
-C {lab_pin.sym} 20 930 0 0 {name=l99 lab=VSS}
-C {lab_pin.sym} 20 900 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 900 0 0 {name=MN4 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {mirror, 8 uA above the hand-over and 12 uA below} 340 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 0 {name=l101 lab=FN2}
-C {lab_pin.sym} 380 900 0 0 {name=l102 lab=N1}
-C {lab_pin.sym} 420 930 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 420 900 0 0 {name=l104 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=MCP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {clamps FP1 about 1 V below VDD once the NMOS pair draws more than MP3 gives, and feeds that excess to MPO} 740 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 870 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 780 900 0 0 {name=l106 lab=FP1}
-C {lab_pin.sym} 820 930 0 0 {name=l107 lab=FP1}
-C {lab_pin.sym} 820 900 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MPO l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {push device, 40 times MCP, off within 20 mV of balance so it adds no error at DC} 1140 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 870 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=FP1}
-C {lab_pin.sym} 1220 930 0 0 {name=l111 lab=OUT}
-C {lab_pin.sym} 1220 900 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 900 0 0 {name=MCN l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {clamps FP2 on a falling step, same role as MCP} 1540 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 870 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1580 900 0 0 {name=l114 lab=FP2}
-C {lab_pin.sym} 1620 930 0 0 {name=l115 lab=FP2}
-C {lab_pin.sym} 1620 900 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 900 0 0 {name=MPM l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {copies the FP2 clamp current twice into SK} 1940 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 870 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1980 900 0 0 {name=l118 lab=FP2}
-C {lab_pin.sym} 2020 930 0 0 {name=l119 lab=SK}
-C {lab_pin.sym} 2020 900 0 0 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 900 0 0 {name=MNK l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {diode for MNO} 2340 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 870 0 0 {name=l121 lab=SK}
-C {lab_pin.sym} 2380 900 0 0 {name=l122 lab=SK}
-C {lab_pin.sym} 2420 930 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 2420 900 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MNO l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {pull device, 10 times MNK, weak so that it cannot beat against MPO while the output tracks a fast integrator ramp} 2740 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2820 870 0 0 {name=l125 lab=OUT}
-C {lab_pin.sym} 2780 900 0 0 {name=l126 lab=SK}
-C {lab_pin.sym} 2820 930 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 2820 900 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNS l=4u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sinks up to 1 uA from SK so that MPM leakage at 125 C cannot turn MNO on} -60 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 0 {name=l129 lab=SK}
-C {lab_pin.sym} -20 1200 0 0 {name=l130 lab=IB}
-C {lab_pin.sym} 20 1230 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 20 1200 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=COUT model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
-T {6 pF, with the 2 pF load, sets the bandwidth for the noise line; more gives less noise and slower settling at the slow corner} 340 1250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1170 0 0 {name=l133 lab=OUT}
-C {lab_pin.sym} 400 1230 0 0 {name=l134 lab=VSS}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=IN}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=IB}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VSW}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+N -960 -400 -400 -400 {}
+N -400 -400 -160 -400 {}
+N -160 -400 320 -400 {}
+N 320 -400 580 -400 {}
+N 580 -400 1100 -400 {}
+N -960 440 -660 440 {}
+N -660 440 -280 440 {}
+N -280 440 -100 440 {}
+N -100 440 320 440 {}
+N 320 440 580 440 {}
+N 580 440 800 440 {}
+N 800 440 1040 440 {}
+N 1040 440 1100 440 {}
+N -960 340 -900 340 {}
+N -960 240 -700 240 {}
+N -700 240 -660 240 {}
+N -660 240 -660 270 {}
+N -700 240 -700 300 {}
+N -660 330 -660 440 {}
+N -660 300 -640 300 {}
+N -960 60 -440 60 {}
+N -120 60 -100 60 {}
+N -400 60 -380 60 {}
+N -180 60 -160 60 {}
+N -400 90 -400 120 {}
+N -400 120 -280 120 {}
+N -280 120 -160 120 {}
+N -160 90 -160 120 {}
+N -280 120 -280 150 {}
+N -660 240 -320 240 {}
+N -320 180 -320 240 {}
+N -280 210 -280 440 {}
+N -280 180 -260 180 {}
+N -400 -400 -400 -250 {}
+N -160 -400 -160 -250 {}
+N -420 -220 -400 -220 {}
+N -160 -220 -140 -220 {}
+N -360 -220 -280 -220 {}
+N -280 -220 -200 -220 {}
+N -280 -220 -280 -120 {}
+N -400 -190 -400 -120 {}
+N -400 -120 -400 -20 {}
+N -400 -20 -400 30 {}
+N -400 -120 -370 -120 {}
+N -310 -120 -280 -120 {}
+N -280 -120 -250 -120 {}
+N -190 -120 -160 -120 {}
+N -160 -190 -160 -120 {}
+N -160 -120 -160 -60 {}
+N -160 -60 -160 30 {}
+N -100 140 -100 170 {}
+N -100 230 -100 260 {}
+N -100 260 -100 290 {}
+N -100 260 -80 260 {}
+N -160 320 -140 320 {}
+N -100 350 -100 440 {}
+N -100 320 -80 320 {}
+N -160 -60 200 -60 {}
+N 200 -220 200 -60 {}
+N 200 -220 280 -220 {}
+N 320 -400 320 -250 {}
+N 320 -190 320 -130 {}
+N 260 -100 280 -100 {}
+N 320 -220 340 -220 {}
+N 320 -100 340 -100 {}
+N 320 -70 320 60 {}
+N 320 60 320 90 {}
+N 280 60 280 120 {}
+N 280 60 320 60 {}
+N 320 150 320 180 {}
+N 320 180 320 210 {}
+N 280 180 280 240 {}
+N 280 180 320 180 {}
+N 320 270 320 440 {}
+N 320 120 340 120 {}
+N 320 240 340 240 {}
+N -400 -20 480 -20 {}
+N 480 -220 480 -20 {}
+N 480 -220 540 -220 {}
+N 580 -400 580 -250 {}
+N 580 -190 580 -130 {}
+N 520 -100 540 -100 {}
+N 580 -220 600 -220 {}
+N 580 -100 600 -100 {}
+N 580 -70 580 20 {}
+N 580 20 580 90 {}
+N 320 60 540 60 {}
+N 540 60 540 120 {}
+N 580 150 580 180 {}
+N 580 180 580 210 {}
+N 320 180 540 180 {}
+N 540 180 540 240 {}
+N 580 270 580 440 {}
+N 580 120 600 120 {}
+N 580 240 600 240 {}
+N 580 20 1040 20 {}
+N 1040 20 1180 20 {}
+N 1040 20 1040 70 {}
+N 1040 130 1040 440 {}
+N 740 40 740 60 {}
+N 680 90 700 90 {}
+N 740 90 760 90 {}
+N 740 120 740 160 {}
+N 740 160 800 160 {}
+N 800 160 860 160 {}
+N 800 160 800 280 {}
+N 800 340 800 440 {}
+N 740 310 760 310 {}
+N 680 190 700 190 {}
+N 900 190 920 190 {}
+N 740 220 740 240 {}
+N 860 220 860 240 {}
+N 740 190 760 190 {}
+N 840 190 860 190 {}
+N 800 310 820 310 {}
+T {diode for the 5 uA from IB} -880 370 0 0 0.2 0.2 {}
+T {MN1, MN2: NMOS pair, 30 uA each in weak inversion.
+32 um gives 0.42 mS at 125 C, which sets settling
+and noise, and takes 24 fF from the hold, flat
+within 1 fF over the span} -880 -40 0 0 0.15 0.15 {}
+T {NMOS tail, 60 uA (12 times MNB)} -620 150 0 0 0.2 0.2 {}
+T {MPA, MPB: loads, 33 uA each, wide so that
+DRIVEUP holds MPO in weak inversion} -880 -330 0 0 0.15 0.15 {}
+T {RA, RB: 27 kohm each. The pair swings DRIVEUP
+and DRIVEDOWN 0.4 V for the class-AB boost,
+while the loads hold the common mode} -880 -200 0 0 0.15 0.15 {}
+T {MNS, RC: 3.8 uA through RA and RB lifts DRIVEUP
+and DRIVEDOWN 50 mV above LOADGATE, so the
+output's quiescent current falls at cold and its
+transconductance holds over temperature.
+RC (46 kohm) sets VCP 0.16 to 0.19 V below LOADGATE} -60 140 0 0 0.15 0.15 {}
+T {MPX: copy of MPO from DRIVEDOWN.
+MPXC gives it MPO's drain voltage, so that
+the error holds within 2 uV near VRST} 330 -330 0 0 0.15 0.15 {}
+T {MNDC, MND: stacked diodes that
+MNOC and MNO mirror one to one,
+so the cascode gate follows the
+current of a falling step} 340 290 0 0 0.15 0.15 {}
+T {MPO: pull-up, 1.7 to 2.7 uA quiescent, up to 80 uA in a step.
+MPOC: cascode on VCP, wide so that it passes 60 to 80 uA
+and still leaves MPO 0.17 V at 2.35 V from 2.7 V} 620 -330 0 0 0.15 0.15 {}
+T {MNOC, MNO: pull-down,
+1 um long for the
+output resistance} 600 290 0 0 0.15 0.15 {}
+T {COUT: 6 pF. With the 2 pF load the output
+node sets the bandwidth, which keeps
+the noise of the buffer at its output} 1070 60 0 0 0.15 0.15 {}
+T {MP1, MP2: PMOS pair on a 1 uA tail
+(MPT), which carries the buffer below
+1 V. MSW takes the tail once IN passes
+VSW, so the hand-over sits near 1.5 V
+at every supply} 830 335 0 0 0.15 0.15 {}
+T {ESTIMATED WIRE LOADS
+Internal nets at about 0.15 fF per um of Metal2, from the route length estimated for a compact
+floorplan (below each). They are removed once the cell is drawn and extracted.} -880 520 0 0 0.2 0.2 {}
+T {15 um} -830 700 0 0 0.15 0.15 {}
+T {40 um} -680 700 0 0 0.15 0.15 {}
+T {40 um} -530 700 0 0 0.15 0.15 {}
+T {30 um} -380 700 0 0 0.15 0.15 {}
+T {50 um} -230 700 0 0 0.15 0.15 {}
+T {10 um} -80 700 0 0 0.15 0.15 {}
+T {10 um} 70 700 0 0 0.15 0.15 {}
+T {30 um} 220 700 0 0 0.15 0.15 {}
+T {40 um} 370 700 0 0 0.15 0.15 {}
+T {30 um} 520 700 0 0 0.15 0.15 {}
+T {15 um} 670 700 0 0 0.15 0.15 {}
+L 4 -900 510 810 510 {dash=5}
+L 4 810 510 810 740 {dash=5}
+L 4 810 740 -900 740 {dash=5}
+L 4 -900 740 -900 510 {dash=5}
+C {ipin.sym} -960 60 0 0 {name=p1 lab=IN}
+C {opin.sym} 1180 20 0 0 {name=p2 lab=OUT}
+C {ipin.sym} -960 240 0 0 {name=p3 lab=IB}
+C {ipin.sym} -960 340 0 0 {name=p4 lab=VSW}
+C {iopin.sym} -960 -400 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -960 440 0 0 {name=p6 lab=VSS}
+C {lab_pin.sym} -900 340 0 1 {name=l1 lab=VSW}
+C {sg13g2_pr/sg13_hv_nmos.sym} -680 300 0 0 {name=MNB l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -640 300 0 1 {name=l2 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 60 0 0 {name=MN1 l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -140 60 0 1 {name=MN2 l=0.5u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 60 0 1 {name=l3 lab=OUT}
+C {lab_pin.sym} -380 60 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} -180 60 0 0 {name=l5 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 180 0 0 {name=MNT l=2u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -260 180 0 1 {name=l6 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} -380 -220 0 1 {name=MPA l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -180 -220 0 0 {name=MPB l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -420 -220 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} -140 -220 0 1 {name=l8 lab=VDD}
+C {sg13g2_pr/rppd.sym} -340 -120 1 0 {name=RA w=0.5e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -220 -120 1 0 {name=RB w=0.5e-6 l=52e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=RC w=0.5e-6 l=89e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} -120 320 0 0 {name=MNS l=2u w=4.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -100 140 0 0 {name=l9 lab=LOADGATE}
+C {lab_pin.sym} -80 260 0 1 {name=l10 lab=VCP}
+C {lab_pin.sym} -160 320 0 0 {name=l11 lab=IB}
+C {lab_pin.sym} -80 320 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -220 0 0 {name=MPX l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MPXC l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 -100 0 0 {name=l13 lab=VCP}
+C {lab_pin.sym} 340 -220 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 340 -100 0 1 {name=l15 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 120 0 0 {name=MNDC l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 240 0 0 {name=MND l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 120 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 340 240 0 1 {name=l17 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -220 0 0 {name=MPO l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -100 0 0 {name=MPOC l=1u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -100 0 0 {name=l18 lab=VCP}
+C {lab_pin.sym} 600 -220 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 600 -100 0 1 {name=l20 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 120 0 0 {name=MNOC l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 240 0 0 {name=MNO l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 600 120 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 600 240 0 1 {name=l22 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1040 100 0 0 {name=COUT model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 90 0 0 {name=MPT l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 190 0 0 {name=MP1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 190 0 1 {name=MP2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 310 0 0 {name=MSW l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 40 0 0 {name=l23 lab=VDD}
+C {lab_pin.sym} 680 90 0 0 {name=l24 lab=VCP}
+C {lab_pin.sym} 760 90 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 740 310 0 0 {name=l26 lab=VSW}
+C {lab_pin.sym} 680 190 0 0 {name=l27 lab=IN}
+C {lab_pin.sym} 920 190 0 1 {name=l28 lab=OUT}
+C {lab_pin.sym} 740 240 0 0 {name=l29 lab=MIRROR}
+C {lab_pin.sym} 860 240 0 1 {name=l30 lab=SINKMID}
+C {lab_pin.sym} 760 190 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 840 190 0 0 {name=l32 lab=VDD}
+C {lab_pin.sym} 820 310 0 1 {name=l33 lab=VDD}
+C {capa.sym} -840 660 0 0 {name=CWTN value=2f m=1}
+C {lab_pin.sym} -840 630 0 0 {name=l34 lab=TN}
+C {lab_pin.sym} -840 690 0 0 {name=l35 lab=VSS}
+C {capa.sym} -690 660 0 0 {name=CWDRIVEUP value=6f m=1}
+C {lab_pin.sym} -690 630 0 0 {name=l36 lab=DRIVEUP}
+C {lab_pin.sym} -690 690 0 0 {name=l37 lab=VSS}
+C {capa.sym} -540 660 0 0 {name=CWDRIVEDOWN value=6f m=1}
+C {lab_pin.sym} -540 630 0 0 {name=l38 lab=DRIVEDOWN}
+C {lab_pin.sym} -540 690 0 0 {name=l39 lab=VSS}
+C {capa.sym} -390 660 0 0 {name=CWLOADGATE value=4f m=1}
+C {lab_pin.sym} -390 630 0 0 {name=l40 lab=LOADGATE}
+C {lab_pin.sym} -390 690 0 0 {name=l41 lab=VSS}
+C {capa.sym} -240 660 0 0 {name=CWVCP value=7f m=1}
+C {lab_pin.sym} -240 630 0 0 {name=l42 lab=VCP}
+C {lab_pin.sym} -240 690 0 0 {name=l43 lab=VSS}
+C {capa.sym} -90 660 0 0 {name=CWUPMID value=1.5f m=1}
+C {lab_pin.sym} -90 630 0 0 {name=l44 lab=UPMID}
+C {lab_pin.sym} -90 690 0 0 {name=l45 lab=VSS}
+C {capa.sym} 60 660 0 0 {name=CWDOWNMID value=1.5f m=1}
+C {lab_pin.sym} 60 630 0 0 {name=l46 lab=DOWNMID}
+C {lab_pin.sym} 60 690 0 0 {name=l47 lab=VSS}
+C {capa.sym} 210 660 0 0 {name=CWMIRRORCAS value=4f m=1}
+C {lab_pin.sym} 210 630 0 0 {name=l48 lab=MIRRORCAS}
+C {lab_pin.sym} 210 690 0 0 {name=l49 lab=VSS}
+C {capa.sym} 360 660 0 0 {name=CWMIRROR value=6f m=1}
+C {lab_pin.sym} 360 630 0 0 {name=l50 lab=MIRROR}
+C {lab_pin.sym} 360 690 0 0 {name=l51 lab=VSS}
+C {capa.sym} 510 660 0 0 {name=CWSINKMID value=4f m=1}
+C {lab_pin.sym} 510 630 0 0 {name=l52 lab=SINKMID}
+C {lab_pin.sym} 510 690 0 0 {name=l53 lab=VSS}
+C {capa.sym} 660 660 0 0 {name=CWTP value=2f m=1}
+C {lab_pin.sym} 660 630 0 0 {name=l54 lab=TP}
+C {lab_pin.sym} 660 690 0 0 {name=l55 lab=VSS}
+C {lab_wire.sym} -400 -20 0 0 {name=w_driveup lab=DRIVEUP}
+C {lab_wire.sym} -160 -60 0 0 {name=w_drivedown lab=DRIVEDOWN}
+C {lab_wire.sym} -280 -220 0 0 {name=w_loadgate lab=LOADGATE}
+C {lab_wire.sym} -280 120 0 0 {name=w_tn lab=TN}
+C {lab_wire.sym} 580 -160 0 0 {name=w_upmid lab=UPMID}
+C {lab_wire.sym} 320 -160 0 0 {name=w_downmid lab=DOWNMID}
+C {lab_wire.sym} 320 60 0 0 {name=w_mirrorcas lab=MIRRORCAS}
+C {lab_wire.sym} 320 180 0 0 {name=w_mirror lab=MIRROR}
+C {lab_wire.sym} 580 180 0 0 {name=w_sinkmid lab=SINKMID}
+C {lab_wire.sym} 800 160 0 0 {name=w_tp lab=TP}

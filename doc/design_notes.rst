@@ -1,52 +1,49 @@
 Design notes
 ============
 
-These notes record what was run on the first transistor cut of KHORAM, what failed on the
-way and how it was fixed. Figures name the bench and corner that produced them. Runs made
-with ``signoff sim`` leave their decks and logs in ``build/signoff/khoram.sim.BENCH``.
+These notes record what was run on KHORAM, what failed on the way and how it was fixed.
+Figures name the bench, the corner and the run that produced them. ``signoff sim`` leaves
+each run's deck and log in ``build/signoff/``; the CI run is one ``make test`` on a clean
+clone. The first half describes each block as it stands; the sections from *Operating point
+and solver* on record the revision for the corners (findings R15 to R29 of the design
+review) with the runs behind it.
 
 Circuit overview
 ----------------
 
 The macro is ``spice/khoram.spice``. It contains the bias cell, the front end
-(``spice/frontend.spice``: splitter, input amplifier, cascode replica, two limit
-amplifiers), one range level per range (``spice/range.spice``: three reference followers,
-two decoupling cells, the integrator with its holds, the comparator and the buffer) and the
-control level (``spice/control.spice``: bridges, d_cosim on Icarus, kit cells and level
-shifters).
+(``spice/frontend.spice``: splitter, input amplifier, cascode replica, two limit amplifiers
+and their clamp detectors), one range level per range (``spice/range.spice``: steering
+rail, VRST copy and hold reference, three decoupling cells on the copy, the integrator with
+its holds, the comparator and the buffer) and the control level (``spice/control.spice``:
+bridges, d_cosim on Icarus, kit cells and level shifters). The splitter is drawn
+(``layout/splitter.tcl``) and every bench simulates its extraction.
 
-Bias and references
--------------------
+Bias and references (R16, R18, R28)
+-----------------------------------
 
-IREF lands on an NMOS diode (0.78 V at 10 uA) and is mirrored into a PMOS master of ten
-1 uA units. A 10 uA copy feeds a string of rppd segments tapped for VX (0.256 V), VSW
-(1.449 V), VTH (1.535 V) and VREF (2.301 V), each decoupled with cap_cmim. Figures are from
-an operating point at tt and 3.3 V.
+The first cut made VREF as 10 uA times an rppd string, which moved about 10% with the
+resistor corner (2.58 V at slow, against a 2.7 V supply). The bias cell is now a Brokaw
+bandgap of two npn13G2 (1 and 8 emitters, self-heating off because they carry microamps),
+scaled by rppd ratios: VREF and VRST 2.350 V at tt, VX 0.25 V, VTH and VSW from the same
+string, and VREFQ behind a 16 Mohm rhigh and 50 pF filter that a start-up timer bypasses
+until the reference has settled. The ``refs`` bench (``benches/refs.py``) prints the worst
+loop margin of the bandgap and of every follower, VRST over the supply, the headroom below
+VDD and the start-up time.
 
-* rhigh was tried first and moved 35% from -40 to 125 C. rppd moves 3% over the same range,
-  so the string is rppd.
-* With 4 um long mirror devices, VREF moved 3% from 2.7 to 3.6 V through channel-length
-  modulation. Lengths of 8 um (PMOS) and 4 um (NMOS) bring this to 1.8%; a cascoded
-  mirror is still wanted.
-* rppd spreads by about 10% between the wcs and bcs corners. VREF is IREF times a resistor,
-  so it reaches about 2.58 V at the slow corner, too close to a 2.7 V supply for the
-  followers and switches. A ratio-based reference (a bandgap scaled by a resistor ratio)
-  is needed before the corners can close.
-
-Reference followers
--------------------
-
-Every range has its own steering rail, VRST copy and hold reference, each a ``vbuf``
-(NMOS pair, PMOS common-source output, Miller compensation) so that no start level is
-shared between ranges (R1). Both holds of a range reset from the same hold reference.
-
-* The first sizing (1 uA a side, 2 uA output sink, 2.4 pF Miller) gave 13 to 36 degrees of
-  phase margin into 20 pF at no load, because the output pole at 2 uA sat below the
-  crossover. A 2 um by 4 um pair (about 10 uS), 5.4 pF of Miller capacitance with a 2.6 kohm
-  zero resistor and a 4 uA sink give 61 to 89 degrees from 2 to 20 pF and from no load to
-  35 uA (scratch AC run at tt). Each follower draws 7 uA, 63 uA for nine, against 24 uA in
-  the plan's power table.
-* The VRST copy is the largest term of the noise estimate (see Noise).
+* ``refs`` at tt and slow (``signoff sim``, this revision): worst margin 57.5 and
+  55.1 degrees, VRST 2.3502 and 2.3665 V, 0.350 and 0.334 V below a 2.7 V supply, start-up
+  4.9 and 8.6 us. A block run of all four corners gave VRST 2.3415 (fast) to 2.3665 V (slow),
+  margins 55.1 to 68 degrees and start-up 2.9 to 8.6 us.
+* Each range has a steering rail (``vrail``; ``vrail2`` for Range 2, which carries 30 times
+  less current), a VRST copy (``vcopy``, a slow single-stage follower onto 150 pF of
+  decoupling, three ``decap`` cells) and a hold reference (``vbuf``). The rail takes the
+  reading-dependent charge of the first reset step, and the copy only the final 25 ns step
+  (R28). Block runs gave a Range 2 rail error of about 1 mV and a copy noise of 0.062 to
+  0.064 fC; the references draw 134 uA, 20.7 uA more than the first cut's.
+* The first follower sizing (1 uA a side, 2 uA class-A sink) gave 13 to 36 degrees into
+  20 pF and recovered over 0.6 us from each kick (R16). Every follower now sinks and sources
+  its peak step, and the ``refs`` bench holds each one's margin from no load to peak load.
 
 Front end
 ---------
@@ -55,13 +52,7 @@ First-cut figures at tt, from ``loop`` and ``limit`` and from scratch DC sweeps 
 cascode drains at 2.0 V: input loop margin 85.8 degrees at 50 nA and 88 to 89.5 degrees up to
 9 mA with a 63 to 65 kHz crossover; limit loops 76.7 degrees worst; incremental ratios 15.99
 below the clamps at tt, slow and cold; collector-base voltage 0.28 V at 50 nA and 0.14 V at
-9 mA (Range 0); dump current under 0.001% of the cascode current below the clamps.
-Scratch runs of the same benches gave an input-loop margin of 86.5 degrees at slow and 86.3
-at cold (with the earlier, smaller dump cascodes, which the input loop hardly sees) and limit
-margins of 76.0 degrees at slow and 89.3 at cold; ``signoff sim`` at fast gave 85.1 and 73.1,
-and the limit loops 88.9 at cold. With the final dump cascodes the loop bench at slow spent
-15 CPU-minutes on its first two operating points in gmin stepping, so it has no figure at
-slow yet.
+9 mA (Range 0).
 
 * The dump collector saturated at cold and 2.7 V (0.25 V, 146 uA of base drive at 9 mA),
   because of body effect on its cascode with the gate pinned at VDD. The dump 0 cascode was
@@ -72,20 +63,59 @@ slow yet.
 * The limit bench found no crossover for dump 1 at 400 uA at the slow corner, where
   Range 1's share sits on the limit and the dump hardly conducts. The bench measures at
   500 uA.
-* Limit-bench operating points hung for tens of minutes in gmin stepping. The bench gives
-  ``.nodeset`` guesses near the 20 uA levels and the loop bench raises itl1.
 * A resistor body left at the symbol's default net floats in ngspice. Every resistor has
   its body on VSS.
+* The fast corner stopped with a 6e-21 s step 200 ns into a conversion at 1 mA (R15). The
+  Range 1 limit amplifier slewed at 0.55 V/us (2 uA output sink into 1 pF of Miller
+  capacitance) while its input sat about 30 mV below the clamp, so the dump stayed off, the
+  integrator reached its floor, the cascode drain fell to 0.17 V and the Range 1 units
+  saturated. The limit amplifier now has a 4 uA tail, a 20 uA output sink and 0.25 pF of
+  Miller capacitance: the dump base recovers at about 3.4 V/us, and the limit margin stays
+  at 80.6 to 81.5 degrees at tt.
+* ``limit`` at slow (``signoff sim``, this revision): 78.3 degrees.
+* A clamped range is flagged from its dump base (R17, R26): a ``clampdet`` cell (a thick-oxide
+  NMOS on the dump base against an always-on 0.3 by 20 um PMOS, then an inverter on the
+  1.2 V supply) tells the control that the dump conducts, and the control reads the flag
+  through a kit AND gate in the same window as the comparators. RANGE now moves past a range
+  whose comparator tripped or whose clamp was flagged, so the level threshold only has to
+  catch the floor. ``margins`` prints the least of these margins (row clamp_margins).
 * Still open: cascode 0 carries 1.29 times its clamp current at tt and 1.32 times at slow
-  at the onset of the clamp (plan: about 1.25), from the low limit-loop gain while the dump
-  current is small.
+  at the onset of the clamp (R21; the first cut's figures, not rerun).
+
+Review benches of the front end (R2, R5, R6, R10, R11)
+------------------------------------------------------
+
+Four DC decks hold the emitters at VX with a diode-connected npn13G2 setting the bases: with
+the input current forced into the emitters ngspice found no operating point, even for the
+splitter alone. Scripts read each figure at the measured emitter current by log interpolation.
+Runs of ``build/scratch/review.toml`` with ``signoff sim``, one a corner:
+
+* ``dump`` (dump over cascode current from 50 nA to 20 uA of input plus the 0.3 uA bias
+  sink): 0.0087 (slow) to 0.0117% (cold). The dump current sits at 2.0 to 2.4 pA at every
+  corner: that is gmin across the off dump's junctions, so the figure bounds the real leak
+  from above.
+* ``drive`` (least margin of the base and dump drives at 9 mA, the limit being what a copy
+  of each amplifier delivers overdriven by 0.6 and 1 V with its output at the real drive's
+  voltage): 1903 uA at cold, 2239 at slow. Against the plan's budgets instead (45 uA base,
+  70 uA dump 0) the slow corner keeps 11.5 and 16.2 uA (drives of 33.5 and 53.8 uA).
+* ``alpha`` (residual at 50 nA after the minimax fit over Range 0): 0.0106 (fast) to 0.0393%
+  (slow). At slow the collectors carry a nearly constant 21 nA more than the emitters at low
+  current; the fit's offset takes it.
+* ``levels`` (lowest collector-emitter voltage over the units at 5 and 9 mA, and the swing
+  left between VRST and the cascode's saturation at 9 mA and 20 uA): 0.880 and 0.901 V at
+  tt, 0.767 and 1.148 V at slow. At cold and fast the sweep stalled for 30 minutes in gmin
+  stepping at the two dump onsets (about 20 uA and 330 uA).
+* Node C's collector-base voltage reaches 0.51 V at slow, against the plan's 0.1 to 0.3 V.
+* gmin below its default of 1e-12 makes the 72 dummy devices singular, and the first
+  operating point fails.
 
 Integrators and holds
 ---------------------
 
 C0 is 4.200 pF at 2.3 V (hold 2.94 pF, fixed 0.965 pF and the switch and buffer loads),
 Range 2 11.54 pF. Trim units are 10.5 fF and 126 fF (Range 1) and 28.9 fF and 693 fF
-(Range 2).
+(Range 2). The integrators are drawn with wires and carry their wire-load estimates
+(``CW_`` capacitors at 0.15 fF/um of route, written once per cell).
 
 * Opening a PMOS hold switch put 27 mV on the hold. A dummy switch on SR_N at 70% of its
   width brings the step to a nearly constant -3.3 to -5.4 mV.
@@ -93,31 +123,33 @@ Range 2 11.54 pF. Trim units are 10.5 fF and 126 fF (Range 1) and 28.9 fF and 69
   5 um NMOS half with its own inverter brings the lag below 1 mV.
 * Switch channels made the trim steps 10 to 30% large. Switch widths now scale with the bit
   weight and the unit capacitors were reduced.
-* Switch and buffer load added 0.3 to 0.6 pF; the fixed capacitors were reduced to land on
-  the nominal C0.
 * Unused trim capacitors floated behind open switches, and the whole macro had no
   operating point. Each trim bit now has an NMOS that parks its capacitor at VSS while the
   bit is clear.
+* RR now closes at 225 ns as SI opens (one event instead of two) and opens at 375 ns as RV
+  closes; SR is on from 200 to 400 ns. Removing the RR and SI events altogether cut the
+  iterations by 20%, but the integrator then reset through SI and SR in series, which
+  carried cascode current: 13 to 27 mV of reading-dependent start level. That was undone.
+* The hold reset switches (MHA, MHB) are 8 um with two fingers, so a hold returns to its
+  reference within the conversion it spends in reset.
 
-Buffer
-------
+Buffer (R3, R13, R19)
+---------------------
 
-The buffer is a folded-cascode rail-to-rail stage whose PMOS pair's tail comes from VSW,
-with a class-B push and pull boost; it is not yet the class-AB stage of the plan. Figures
-from ``buffer`` at each corner: phase margin 75 to 77 degrees, error change 1.3 to 2.8 uV,
-settling 93 to 122 ns, and 171 ns at the slow corner (still failing).
+The buffer is now a class-AB rail-to-rail stage (19 devices): a PMOS pair whose tail comes
+from VSW so that the hand-over sits near 1.5 V, an NMOS pair, and a push-pull output whose
+quiescent current (about 71 uA) is set by the resistor-loaded first stage. Its bandwidth is
+set by 6 pF at its output (``COUT``), as the noise line asks. ``buffer`` at tt (``signoff sim``,
+this revision): 68.9 degrees, error change 1.10 uV, settling 78.7 ns, quiescent 71.6 uA.
+Block runs at every corner gave 65.9 to 72.3 degrees, settling 67 to 94 ns, error change 0.8
+to 2.0 uV, a noise term of 0.239 to 0.246 fC and 28 to 33 fC of input charge.
 
+* The first cut's class-B push and pull boost settled in 171 ns at slow against 150 (R19).
 * A 60 um input pair returned 62 fC into the hold during integration (about 2%
   nonlinearity). The pair is 20 um by 0.5 um.
-* After the hold swap at 375 ns the first cut was still slewing at 0 ns, and its input
-  charge moved the next start level by 334 uV at 18 uA. A push clamp and a pull boost,
-  and cascodes on the input pair biased from the tail, bring the dependence of an 18 uA
-  reading on a previous 47 nA one to 375 uV (0.045%) and of a 47 nA reading on a previous
-  18 uA one to 119 uV.
-* Larger top sources drove FP2 into triode at the slow corner (31 to 63 uV of error
-  change). They stayed at 28 uA and a cascode removes the pair's output conductance.
-* A strong pull device made the output beat while tracking an 18 uA ramp. It was weakened
-  to ten units.
+* The buffer's hold select (BA, BB) now changes on the clock's falling edge at 362.5 ns,
+  after the 350 ns read, so the charge the buffer input returns lands on the hold reference
+  and not on the next reading.
 
 Comparator and level shifters
 -----------------------------
@@ -126,48 +158,278 @@ Comparator and level shifters
   sat at the rail. A 400 kohm rhigh across the load holds it near balance; with a 4 um by
   0.5 um pair and a 2 uA second stage it decides in 12 to 20 ns at every corner with 5 mV
   of overdrive (scratch runs).
-* The 17 static trim bits first passed a kit buffer and the full 12-device level shifter.
-  Those quiet devices doubled the control level's simulation time (108 s against 26 s for
-  1.4 us). Static bits now drive a 6-device shifter directly; the control level alone takes
-  56 s for the same run.
+* The first level shifter (12 devices behind a kit buffer) cost 27 time points per edge. The
+  ``lshift`` cell is a 6-device latch whose latch nodes drive the gate lines (20 um pull-downs,
+  4 um cross-coupled PMOS), each behind one kit inverter: 9 time points per edge in a
+  two-shifter run. The gate lines carry a 60 fF route estimate each.
+* The 17 static trim bits first passed a kit buffer and a shifter each. The trim pins are
+  now VDD-level inputs, active low (TRIM1_N4..0, COARSE1_N2..0, TRIM2_N4..0, COARSE2_N3..0),
+  which a tester or fuses drive directly.
 
-Control and the operating point
--------------------------------
+Control
+-------
 
-* d_cosim holds its outputs at 0 through the operating point, before the control has been
-  reset, so every switch was open and the cascode drains and integrators floated. The five
-  lines that are on in reset (RV, SR, BA, HA, HB) now cross the bridge inverted and pass a
-  kit inverter, so the operating point sees the reset state.
-* With the level-shifter latches in the loop, gmin and source stepping still failed on the
-  splitter's self-heating nodes. The benches hold the latch and gate nodes at their reset
-  values with ``.ic`` while the first point is solved, then release them.
-* At the slow and fast corners with zero input the operating point hung in gmin stepping for
-  more than 8 minutes (only the 0.3 uA bias sink flows, 1 nA a unit, and the splitter's
-  self-heating nodes start from NaN). The same deck at 50 nA converged in 27 s. With
-  ``rshunt=1e12`` it converges in 26 s; the shunts leak about 2 pA from a 2.3 V node, 0.005%
-  of Range 0's current at 50 nA and the same in the zero reading. Set for every bench, the
-  same option sent the front end's operating points (ratio, trim) into minutes of gmin
-  stepping, so only the whole-macro benches carry it, in their common sources.
-* At the fast corner (-40 C) with zero input the transient stopped at 0.783 us with a time
-  step of 6e-21 s in a splitter unit, at the 200 ns exchange of SI and SR. The level
-  shifters break before they make, so the cascode drain floated for a few ns with about
-  1 nA a unit. SI now opens at 225 ns, a cycle after SR closes; the same deck then ran
-  cleanly to 1.4 us. trap integration, a larger gmin and a larger abstol did not help.
-  This did not remove the cause: in the CI run the fast corner still stopped the same way,
-  200 ns into a conversion (when the hold opens and SR closes), at 100 nA in convert
-  (2.78 us) and at 7 mA in linearity (1.18 us). It is open under the function row.
-* ngspice cuts trtol to 1 whenever XSPICE devices are present, which doubled the time
-  points. The project runs with ``xtrtol=7``; the tolerance study below must confirm it.
+* d_cosim reported time reversals ("XSPICE time is behind vtime") when a comparator or clamp
+  flag changed during a switching event and the analog step was then rejected, which voided
+  runs. The control opens a window (WINDOW, 212.5 to 237.5 ns on falling clock edges around
+  the 225 ns capture) and every comparator and clamp flag reaches it through a kit AND gate
+  held shut outside the window. The control's time unit is 1 ns. A full staircase at tt still
+  printed the message 30 times in a run outside signoff (``XSPICE 2.556448 us`` against a
+  cosim time 0.15 ns later in one signoff run); ngspice carries on after it.
+* d_cosim holds its outputs at 0 through the operating point, so the five lines that are on
+  in reset (RV, SR, BA, HA, HB) cross the bridge inverted and pass a kit inverter, and the
+  operating point sees the reset state. The switch lines and the bias timers are held at
+  their reset values with ``.ic`` while the first point is solved.
 * A deck that ran several transients with ``alterparam`` and ``reset`` lost its control on the
-  third load of the circuit: d_cosim then reports 0 inputs and 0 outputs from Icarus and the
-  switches freeze. Rows that need several runs (linearity, both step rows, start-up, power)
-  are therefore command benches that start one ngspice process per run
-  (``benches/points.py``), each a plain single-run deck.
-* The Makefile first took PDK from the environment (sky130A) and netlisted every cell with
-  missing symbols without failing. It now pins the kit and fails on a missing symbol.
+  third load of the circuit. Rows that need several runs are command benches that start one
+  ngspice process per run (``benches/points.py``), each a plain single-run deck, as parallel
+  workers of one thread each.
 
-First whole-macro results
--------------------------
+Operating point and solver (R15)
+--------------------------------
+
+The whole macro's first point is the hardest step of every run. What was found, with the
+runs behind it (decks copied from ``signoff sim`` runs and run with ngspice alone, one
+thread each, on a machine carrying about eight such runs):
+
+* ``op`` alone says nothing about a bench: ``.ic`` only acts in a transient, so every
+  whole-macro experiment here ran ``tran`` for 0.2 ns to reach its first point.
+* "The temperature limiting function received NaN" is printed once by every deck. It comes
+  from any npn13G2 that is off (the 72 grounded dummies, an off dump): a single grounded
+  npn13G2 prints it and still converges. It is not itself a failure.
+* KLU (``klu`` in the options) solved the whole macro's transient factor and solve in 0.7 ms
+  an iteration against 2.1 ms for the default sparse solver, but its operating point failed
+  at zero input at all four corners (singular matrices in MOS internal nodes during gmin
+  stepping), and with starting values it converged at tt and cold and failed at slow and fast,
+  or the other way round with another set. The project is back on the sparse solver.
+* With the sparse solver and no starting values, the zero-input point converged at tt, cold
+  and fast (47 to 74 s) and failed at slow; 50 nA failed at cold. The reference's loop has a
+  dead state at zero current, and the bias cell's nodes decide where Newton goes. Starting
+  values (``.nodeset``) for the bias cell and IIN, taken from the tt operating point with their
+  slope over the supply, gave a zero-input point at all four corners (44 to 73 s) and at 50 nA
+  at slow (102 s) and cold (about 8 minutes, through gmin and then source stepping). Starting
+  values for the front end's nodes as well, or a larger itl1 and a finer gmin factor, each
+  mended one case and broke another, so only the bias cell's are kept.
+* At 125 C the dummies' internal nodes are reported singular. Taking the dummies out of a copy
+  of the extracted netlist did not change the transient's cost at slow (below), and they stay.
+* Tying the dummies' collectors to VDD in a copy did not remove the singular reports.
+* The same front-end operating point in the trim bench's check at -40 C and 2.7 V did not
+  converge in 12 minutes, with or without the starting values, while the other seven checks
+  took 20 s to 2.5 minutes. That check is why the trim bench is not in CI.
+
+Simulation rate (R7, R8, R15, R25)
+----------------------------------
+
+The first cut ran at about 100 s per simulated microsecond at tt with 0.5 ns printing: 2050
+time points a microsecond, 4.1 Newton iterations a point and 8.9 ms an iteration, of which the
+PSP devices took about 8 us each an iteration whatever their activity and the 273 VBIC units
+about 2 ms. The changes below brought the time points and the work per iteration down.
+
+* The pulse clock put four breakpoints in every period, about 26 time points a period on
+  their own, and the kit buffer on CLK added 25. CLK is now a smooth source,
+  VDDD/2 (1 + tanh(8.74 sin(2 pi 40 MHz t))), 1 ns from 10 to 90% with the same mid-edges at
+  5.5 and 18 ns, through 50 ohm straight into the bridge.
+* The level shifters went from 27 to 9 time points an edge (``lshift``, above), and the static
+  trim shifters were removed.
+* Unit devices merged into multi-finger devices in the input amplifier, cascode replica,
+  limit amplifiers and comparator: 789 MOS devices became 556, before the new references and
+  buffer were added.
+* Held nodes (``.ic``) cost a search of their matrix row in every operating-point iteration:
+  with 50 of them an iteration took 40 ms against 11 ms. Only the ten switch lines and the two
+  timers are held.
+* The sparse solver's first factorisation of the front end's operating point took 75 of 90 s
+  in one case; KLU took 0.75 s, but see above.
+* tmax of 12.5 ns saved only 4% of the iterations and was not taken.
+
+Rate of the whole macro now, from a 2.5 us transient (zero input, then 100 nA from 1.78 us),
+one thread each, four such runs and four others sharing eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first point
+     - transient
+     - time points
+     - iterations
+     - load / factor an iteration
+   * - tt
+     - 31 s
+     - 62 s (24.8 s/us)
+     - 2245
+     - 9347
+     - 4.3 / 1.6 ms
+   * - cold
+     - 32 s
+     - 60 s (23.8 s/us)
+     - 2279
+     - 9703
+     - 4.4 / 1.1 ms
+   * - fast
+     - 33 s
+     - 69 s (27.6 s/us)
+     - 2274
+     - 9979
+     - 4.6 / 1.6 ms
+   * - slow
+     - 60 s
+     - 207 s (82.8 s/us)
+     - 2144
+     - 8900
+     - 5.3 / 15.9 ms
+
+At tt with 50 uA and with 5 mA held from the first point, the same 2.5 us took 2515 and 2505
+time points and 90 to 98 s (36 to 39 s/us, eight runs sharing the cores). The whole staircase
+of ``convert`` (19.4 us) took 858 s at tt run alone with ngspice, 60 to 75 s a level, so about
+44 s/us with its steps. The first ``signoff sim`` of convert at tt after the solver change did
+not finish in 30 minutes; the deck differed only in its starting values, which took that run's
+first point through gmin stepping.
+
+The slow corner is slow in one place: the factorisation takes ten times as long an iteration,
+with the same number of time points and iterations as tt. A copy of the extracted netlist with
+self-heating switched off in every npn13G2 (``selft=0``) brought the factorisation at slow
+back to 1.6 ms an iteration and the transient to 36 s a microsecond. The thermal nodes of the
+VBIC units at 125 C thus make the sparse solver pivot off the diagonal. The extracted netlist
+carries no such parameter, so the rate at slow is open. The tt rate is itself above the 15 s/us that the revision asks for. What
+is left to try: fewer time points at each switching event (35 to 55 a conversion event against
+5 in a quiet clock cycle), the model for long records, and a solver ordering that keeps the
+thermal nodes on the diagonal.
+
+The tolerance study (R7) was not redone on the new references; the first cut's partial study
+is below. Readings moved by 10 to 340 uV between reltol 1e-3, 1e-4 and 1e-5 in a first look
+with the first-cut followers, whose start levels wander; the iterations grew about 1.9 times a
+decade of reltol. It stays on the pending list.
+
+CPU table and what CI runs (R8, R25)
+------------------------------------
+
+CPU-minutes a run, from single ``signoff sim`` runs on 2026-12-22 (one ngspice thread each,
+with four to eight other runs on the eight cores), estimates marked "est." from the rate table
+above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (rows)
+     - tt
+     - slow
+     - cold
+     - fast
+     - in CI
+   * - convert (function, function_typical, first_conversions)
+     - 12.1
+     - about 30 est., stopped at 25
+     - 13 est.
+     - 15 est.
+     - yes
+   * - margins, 5 whole-macro points and a DC sweep (clamp_margins)
+     - 14.3
+     - 35 est.
+     - 15 est.
+     - 16 est.
+     - yes
+   * - power, 2 whole-macro runs (power, tt only)
+     - 3.6
+     -
+     -
+     -
+     - yes
+   * - loop
+     - not timed
+     - 6.0
+     - 2.5
+     - over 22, stopped at 15
+     - yes
+   * - limit
+     - 2.2
+     - 3.0
+     - 1.7
+     - 1.6
+     - yes
+   * - ratio (one DC sweep)
+     - not timed
+     - 0.3
+     - 1.2
+     - over 24, stopped at 10
+     - yes
+   * - noise (at 125 C), buffer, refs
+     - 0.8, 0.4, 0.15
+     - 0.8, 0.4, 0.2
+     - 0.8, 0.4, 0.2
+     - 0.8, 0.4, 0.2
+     - yes
+   * - dump, drive, alpha
+     - 0.3 to 0.4
+     - 0.3 to 0.5
+     - 0.5 to 4.7
+     - 0.4 to 1.1
+     - yes
+   * - levels
+     - 2.4
+     - 1.7
+     - over 30
+     - over 30
+     - see below
+   * - linearity, 15 points from their operating points
+     - 25 to 40 est.
+     - 60 est.
+     - 25 to 40 est.
+     - 25 to 40 est.
+     - no
+   * - trim, a sample (before, range 1, eight checks)
+     - 3 to 4, but the -40 C, 2.7 V check over 12
+     -
+     -
+     -
+     - no
+   * - step_high, two directions
+     - 10 est.
+     - 25 est.
+     - 10 est.
+     - 11 est.
+     - no
+   * - step_low (two directions) and startup, 42 us a run
+     - 18 a run est.
+     - 60 a run est.
+     - 17 a run est.
+     - 20 a run est.
+     - no
+
+The benches in CI add to about 220 CPU-minutes with the splitter's configuration and the
+planted fault, under the 300 CPU-minute budget; the CI run's own figure is below. Linearity,
+trim, both step rows and startup would add about 350 more, so they are left out of the
+configuration and their rows stand in signoff/pending until the rate closes. Two decks were
+made cheaper without changing what they measure: ``ratio`` and ``trim`` now step through
+their currents in one DC sweep by index, each point starting from the last (``ratio`` at slow
+went from over 335 s to 20 s; a trim deck from about 4 minutes to 20 to 40 s).
+
+The drawn core (R14)
+--------------------
+
+``layout/splitter.tcl`` draws the splitter in Magic from the kit's npn13G2 cell: a 21 by 13
+array with Range 2's unit at the centre, Range 1's sixteen units at four mirrored pairs of
+positions whose centroid is the array's and whose second moments (36.75 and 13.5 pitches
+squared) are close to the array's (36.7 and 14), 72 grounded dummies around it, emitters
+strapped from the centre on the top metals, and the dumps with their cascodes outside the
+array, symmetric about it. ``make layout`` builds it; signoff's DRC is clean and its LVS
+matches, and ``signoff/splitter.toml`` holds the ratio flatness of the extracted splitter
+alone at every corner (0.0062 to 0.0196%). The planted layout fault
+(``tests/faults/range2_on_nb.patch``) straps Range 2's unit to the NB bus and fails LVS.
+
+Hand estimates from the drawing: Range 2's unit sees 0.94 milliohm less emitter wiring than
+the array's mean, which moves its share by -4.7 uV at 5 mA; the dumps' heat leaves Range 2's
+unit 0.5 to 2.2 mK cooler than the mean, -0.002 to -0.009% of its share. The extraction is of
+capacitance only, so neither shows in simulation.
+
+First cut
+---------
+
+The sections below are the first cut's record, kept for the failures they found. The
+``waves`` deck they name has since been removed; the rate and operating-point sections above
+replace the first cut's CPU plan.
+
+First cut: whole-macro results
+------------------------------
 
 * ``convert`` at tt (the first run, at a 0.5 ns print step): no wrong RANGE in the 22
   judged conversions. The first conversion after each step is often wrong (RANGE 0 at
@@ -195,10 +457,10 @@ First whole-macro results
 * ``ratio`` in the CI run: flatness 0.0151% at tt, 0.0116% at slow and 0.0134% at cold.
 
 
-Waveforms of the whole macro
-----------------------------
+Waveforms of the first cut
+--------------------------
 
-We looked at the whole macro at tt over conversions 1 and 2 at 50 nA and at 5 mA (``waves``
+The first cut was read at tt over conversions 1 and 2 at 50 nA and at 5 mA (``waves``
 at iinv of 50 nA and 5 mA, 1.4 us each, at a 0.5 ns print step, before SI was moved to open
 at 225 ns and before the benches carried ``rshunt``): IIN, the bases, nodes A to C, the dump bases, each
 integrator, both Range 0 holds, the active hold, VOUT, the Range 0 rail, VRST copy and hold
@@ -235,8 +497,8 @@ is not yet changed in the circuits: the stiffness of the rails, the bandwidth of
 copies and the channel charge of SI stay open, under the start-level, nonlinearity and
 step rows of the pending list.
 
-Simulator tolerance (R7)
-------------------------
+First cut: simulator tolerance (R7)
+-----------------------------------
 
 The design review asks that every bench judging a 50 nA reading or a trim increment runs at
 tolerances that a tenfold tighter run moves by less than 2 uV. What was run so far:
@@ -257,54 +519,3 @@ The study of the design review (50 and 130 nA and the trim's 32 and 160 uA point
 1e-3, 1e-5 and 1e-6, and ``xtrtol`` 1 against 7) has not been completed; it is on the pending
 list.
 
-Simulation rate and CPU plan (R8)
----------------------------------
-
-The whole macro at tt, with the clock running, runs at about 50 s per simulated microsecond
-at a 0.5 ns print step (3200 time points a microsecond, 77% of it in device evaluation) and at
-about 25 s at the 5 ns print step that the whole-macro benches use, plus 10 to 30 s for the
-operating point. trap instead of gear, reltol 2e-3 or trtol 10 changed the rate by less than
-5%. The times below are wall time a run in the CI run started at 22:33, where eight runs shared
-eight cores, so they are close to CPU time.
-
-.. list-table::
-   :header-rows: 1
-
-   * - row (bench)
-     - simulation a corner
-     - minutes a corner
-   * - function (convert)
-     - one run of 19.4 us
-     - 19 to 22
-   * - nonlinearity (linearity)
-     - 16 runs of 1.8 us, each from its operating point
-     - 28 at tt and 29 at cold; one point at slow stalled in its operating point
-   * - ratio_flatness (ratio)
-     - 20 front-end operating points
-     - 1 to 9
-   * - trim (trim, 10 samples at tt)
-     - 10 front-end decks a sample, each with an AC run and 4 operating points
-     - 4 to 7 a sample; sample 3 stalled 30 minutes at -40 C
-   * - step_high (two directions)
-     - three runs of 1.8, 1.8 and 3.8 us
-     - 6 to 7 a direction
-   * - step_low (two directions), startup
-     - three runs, the last 42 us
-     - about 20 to 25 a run by the rate above; not finished when this was written
-   * - loop, limit, buffer, noise, power
-     - AC, .noise, DC, or two 2.6 us runs
-     - 1 to 5 (runs on their own)
-
-This adds to about 750 CPU-minutes for the whole configuration, about 95 minutes on 8 cores
-with the planted fault's rerun of convert at tt: under the 120-minute limit, far from the
-30-minute aim. Nearly half of it is step_low and start-up, whose 40 us can't be cut, and the
-linearity points, whose operating points dominate. Reaching the aim needs a faster macro
-(fewer PSP devices in the control and the references, or the model for the long records).
-The slow corner's transients ran about 30 times slower than tt in the CI run (a 1.8 us
-step_high run took 28 minutes). So that CI stays within two hours, every bench has a time
-limit (``minutes`` in signoff/khoram.toml: convert 30, linearity 40, trim 30 a sample,
-step_high 25, step_low and start-up 15, power 20), and a run that stalls in its operating
-point is stopped after 20 minutes (linearity and power points), 45 minutes (step runs) or 15
-minutes (trim decks). A bench stopped that way prints no figure. step_low and start-up, whose
-42 us run takes about 20 minutes even at tt, therefore print none in CI until the macro
-simulates faster.

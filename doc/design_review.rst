@@ -110,7 +110,9 @@ plan and the specification added the last two cases. Figures that the tests prod
        by 0.2% to 0.5% at 5 mA; a capacitance-only extraction can't show it.
      - serious
      - Emitters strapped from the centre, dumps outside the array.
-     - Comes with the drawn core (pending).
+     - The drawn core (``layout/splitter.tcl``): hand estimates in the design notes (Range 2's
+       unit 0.94 milliohm below the array mean, -4.7 uV at 5 mA; the dumps' heat 0.002 to
+       0.009%), and the ``splitter`` configuration's ratio_flatness row on the extraction.
    * - S1
      - Two hold references 3 mV apart make alternate Range 0 readings at 50 nA differ by 16%.
      - serious
@@ -126,3 +128,95 @@ plan and the specification added the last two cases. Figures that the tests prod
      - Row ``valid_window``: the Icarus reset test checks VALID at every cycle of five
        conversions, both edges and the first conversion after reset. The analog benches
        read at VALID's rising edge.
+   * - R15
+     - The clean CI run took 6578 s of 7200; slow ran about 30 times slower than tt; the fast
+       corner stopped with a 6e-21 s step 200 ns into a conversion.
+     - fatal
+     - Rate work (clock, level shifters, held nodes, merged devices), the limit amplifier's slew
+       fixed at the fast stop's cause, starting values for the reference; the slow corner's
+       cost traced to the self-heating nodes' factorisation.
+     - Rate table and CPU table in the design notes; the Makefile prints each configuration's wall
+       time and .ci/run the CPU time; row function at every corner.
+   * - R16
+     - Followers with a 4 uA class-A sink: the rail spikes to 2.68 V at each exchange, the VRST
+       copy recovers over 0.6 us, step_high misses by 31%.
+     - fatal
+     - Rail, VRST copy and hold reference per range that sink and source their peak step
+       (``vrail``, ``vrail2``, ``vcopy``, ``vbuf``), the copy slow onto 150 pF.
+     - Row ``reference_margin`` (``refs`` bench, every corner); start-level recovery figures of
+       ``benches/refs_range.py`` (block run, pending as a row); step_high (not in CI).
+   * - R17
+     - At cold the Range 0 limit holds the cascode so low that a clamped range does not trip its
+       comparator: 8 wrong conversions.
+     - serious
+     - Clamp flagged from the dump base (``clampdet``) and read in the comparators' window; the
+       control moves past a tripped or clamped range.
+     - Row ``clamp_margins`` (``margins`` bench, every corner); function; row
+       ``first_conversions``.
+   * - R18
+     - VREF is IREF times rppd: 2.58 V at slow against a 2.7 V supply.
+     - serious
+     - Brokaw bandgap of npn13G2 scaled by rppd ratios for VRST, VX, VTH and VSW.
+     - Rows ``vrst_low``, ``vrst_high``, ``vrst_headroom`` and ``reference_startup`` (``refs``
+       bench).
+   * - R19
+     - The buffer's class-B boost settles in 171 ns at slow.
+     - serious
+     - Class-AB buffer with a defined quiescent current and its bandwidth set at its output.
+     - Rows buffer_settling and buffer_margin at every corner; the planted fault
+       ``obuf_cout_digit``.
+   * - R20
+     - Noise estimate 1.14 fC against 0.5 fC.
+     - serious
+     - A slow, quiet VRST copy; the buffer's bandwidth set at its output; the front end's term
+       still open.
+     - Row noise, each term printed (0.830 fC: front end 0.762).
+   * - R21
+     - Cascode 0 carries 1.29 to 1.32 times its clamp current at the onset.
+     - minor
+     - Open; the clamp flag (R17) keeps the range decision independent of it.
+     - Rows clamp_margins and limit_margin.
+   * - R22
+     - The trim bench's readings are decomposed, not taken on the path the tester reads.
+     - serious
+     - A whole-macro transient at the trim currents with the task's codes.
+     - Not built (``trim_path`` on the pending list).
+   * - R23
+     - The first conversion after a step carries a wrong range with VALID high.
+     - serious
+     - The clamp flag (R17).
+     - Row ``first_conversions`` from ``convert`` (2 at tt, pending); hold_alternation (not built).
+   * - R24
+     - Leaf cells drawn as device grids without wires.
+     - minor
+     - Cells redrawn with wires as reworked: inamp, cmp, the three integrators, lshift, clampdet,
+       and the new reference cells and buffer. limamp and casbias remain (pending).
+     - None in CI; read at review.
+   * - R25
+     - At 25 s/us the configuration needs about 595 CPU-minutes.
+     - fatal
+     - Rate first (R15); rows that do not fit stay out of CI and on the pending list with the CPU
+       table.
+     - Rate and CPU table in the design notes; CPU time printed by .ci/run.
+   * - R26
+     - With a level threshold alone the window at -40 C is about 5 mV.
+     - serious
+     - Clamp flag from the dump base, so the threshold only catches the floor.
+     - Row clamp_margins at every corner.
+   * - R27
+     - Range 2 sets OVR at 9 mA at fast.
+     - serious
+     - Range 2's margin below its threshold at 9 mA is part of the margins bench.
+     - Row clamp_margins; range_edges (not built).
+   * - R28
+     - The VRST copy can't be both fast and quiet.
+     - serious
+     - The rail takes the reading-dependent charge; the copy sees only the final step and is slow
+       onto 150 pF.
+     - Noise row's VRST term (0.063 fC); final-step kick in ``benches/refs_range.py`` (block run,
+       pending as a row).
+   * - R29
+     - The first revision's noise lines add to 0.506 fC.
+     - serious
+     - Lines rebalanced: buffer 0.27, emitter node 0.15, copy 0.10 fC.
+     - Row noise, each term printed against its line.

@@ -1,9 +1,8 @@
-"""Plots for the README and the design notes, from the waveforms of signoff sim runs.
+"""The README's staircase plot, from the waveforms of a convert run at tt.
 
-Run from the project's root after `make convert` and
-`signoff sim signoff/khoram.toml waves --corner tt --at iinv=50e-9,5e-3`:
+Run from the project's root after `make convert` (or name another run's folder):
 
-    python3 doc/plots.py
+    python3 doc/plots.py [build/signoff/khoram.sim.convert]
 """
 import sys
 from pathlib import Path
@@ -21,8 +20,8 @@ from meas.waves import load  # noqa: E402
 RUNS = ROOT / "build" / "signoff"
 
 
-def convert():
-    path = RUNS / "khoram.sim.convert" / "spec" / "convert" / "tt" / "convert.dat"
+def convert(run):
+    path = run / "spec" / "convert" / "tt" / "convert.dat"
     names = ["time", "v(vout0)", "v(vout1)", "v(vout2)", "v(range0)", "v(range1)", "i(vsense)"]
     data = load(path, names)
     time = data["time"] * 1e6
@@ -43,30 +42,5 @@ def convert():
     figure.savefig(ROOT / "doc" / "convert_tt.png", dpi=80)
 
 
-def waveforms():
-    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex=True)
-    for column, (folder, title) in enumerate((("tt_iinv_5e-08", "50 nA"), ("tt_iinv_0.005", "5 mA"))):
-        path = RUNS / "khoram.sim.waves" / "spec" / "waves" / folder / "waves.dat"
-        header = path.read_text().split("\n", 1)[0].split()
-        data = load(path, header)
-        time = data["time"] * 1e9
-        window = (time > 582) & (time < 1382)
-        for name, label in (("v(xdut.xr0.xint.int)", "integrator 0"), ("v(xdut.sel0)", "active hold 0"),
-                            ("v(vout0)", "VOUT0"), ("v(xdut.xr2.xint.int)", "integrator 2")):
-            axes[0][column].plot(time[window], data[name][window], label=label, linewidth=0.8)
-        for name, label in (("v(xdut.xr0.rail)", "rail 0"), ("v(xdut.xr0.vrstc)", "VRST copy 0"),
-                            ("v(xdut.xr0.href)", "hold reference 0")):
-            axes[1][column].plot(time[window], data[name][window], label=label, linewidth=0.8)
-        axes[0][column].set_title(f"tt, {title}", fontsize=9)
-        axes[1][column].set_xlabel("time (ns)")
-    axes[0][0].set_ylabel("V")
-    axes[1][0].set_ylabel("V")
-    axes[0][1].legend(fontsize=6)
-    axes[1][1].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "waveforms_tt.png", dpi=80)
-
-
 if __name__ == "__main__":
-    waveforms()
-    convert()
+    convert(Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS / "khoram.sim.convert")

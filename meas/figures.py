@@ -120,6 +120,16 @@ def range_errors(runs, first=2, planned=None):
     return errors, judged
 
 
+def first_range_errors(runs):
+    """Levels whose first conversion (VALID high) reports a wrong RANGE, zero input aside."""
+    errors = 0
+    for run in runs:
+        if run[0]["iin"] < 1e-12:
+            continue
+        errors += run[0]["range"] != expected_range(run[0]["iin"])
+    return errors
+
+
 def readings(records, zero):
     """Each range's reading: VOUT at zero input less VOUT, per record."""
     return [[zero[k] - record["vout"][k] for k in range(3)] for record in records]
@@ -232,3 +242,139 @@ def window_charge(freq, density, window):
         raise MeasureError("a spectrum needs rising frequencies and non-negative densities")
     weight = (window * np.sinc(freq * window)) ** 2
     return float(np.sqrt(np.trapezoid(density ** 2 * weight, freq)))
+
+
+# FRONT-END DC FIGURES
+def leak_pct(dump, cascode):
+    """A dump's current in % of its range's cascode current, either sign."""
+    dump = finite(dump, "dump current")
+    cascode = finite(cascode, "cascode current")
+    if cascode == 0:
+        raise MeasureError("a cascode carrying no current has no leak ratio")
+    return abs(dump) / abs(cascode) * 100.0
+
+
+def alpha(collectors, emitter):
+    """Share of the emitter current that leaves by the collector groups."""
+    total = sum(finite(value, "a collector current") for value in collectors)
+    emitter = finite(emitter, "emitter current")
+    if emitter == 0 or not collectors:
+        raise MeasureError("alpha needs collector currents and a nonzero emitter current")
+    return total / emitter
+
+
+def fit_residuals(currents, values):
+    """Error of each point in % of reading after the minimax gain and offset fit."""
+    gain, offset, _ = minimax_fit(currents, values)
+    return [((gain * value + offset) / current - 1.0) * 100.0 for current, value in zip(currents, values)]
+
+
+def drive_margins(drives):
+    """Limit less output for each drive, {name: (output, limit)}, in the unit given."""
+    margins = {}
+    for name, (output, limit) in drives.items():
+        output = finite(output, f"{name} output")
+        limit = finite(limit, f"{name} limit")
+        if limit <= 0:
+            raise MeasureError(f"{name}: an overdriven drive that delivers {limit:.3g} is no limit")
+        margins[name] = limit - output
+    if not margins:
+        raise MeasureError("no drive to judge")
+    return margins
+
+
+# SPLITTER NETLIST
+def npn_devices(text, subckt="splitter"):
+    """Pins of a subcircuit and every npn13G2 in it as (name, collector, base, emitter), upper case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    pins, devices, inside = None, [], False
+    for line in lines:
+        words = line.upper().split()
+        if words[0] == ".SUBCKT" and len(words) > 1 and words[1] == subckt.upper():
+            if pins is not None:
+                raise MeasureError(f"{subckt} is defined twice")
+            pins, inside = [word for word in words[2:] if "=" not in word], True
+        elif words[0] == ".ENDS" and inside:
+            inside = False
+        elif inside and words[0].startswith("X"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain and plain[-1] == "NPN13G2":
+                if len(plain) != 5:
+                    raise MeasureError(f"{words[0]}: an npn13G2 has four terminals")
+                devices.append((words[0], *plain[:3]))
+    if pins is None:
+        raise MeasureError(f"the netlist defines no {subckt}")
+    return pins, devices
+
+
+def vce_worst(units, voltages):
+    """Lowest collector-emitter voltage of the units, and the unit, from the voltages of their nets."""
+    found = []
+    for name, collector, _, emitter in units:
+        if collector not in voltages or emitter not in voltages:
+            raise MeasureError(f"{name}: no voltage for net {collector if collector not in voltages else emitter}")
+        found.append((finite(voltages[collector], collector) - finite(voltages[emitter], emitter), name))
+    if not found:
+        raise MeasureError("no unit to judge")
+    return min(found)
+
+
+# INTEGRATOR FLOOR
+def drain_floor(drain, node, current, slope=0.1, drop=1e-3, window=5):
+    """Drain level at which a cascode leaves saturation, from a sweep with the drain falling.
+
+    The cascode is out of saturation once the node below it follows the drain at the given
+    slope (measured over window points each side), or once its current has fallen by the
+    given share of its value at the top of the sweep. The crossing is interpolated.
+    """
+    drain, node, current = (np.asarray(values, dtype=float) for values in (drain, node, current))
+    if not drain.size == node.size == current.size or drain.size < 2 * window + 2:
+        raise MeasureError("a drain sweep needs equal records of more than twice the window")
+    if not (np.all(np.isfinite(drain)) and np.all(np.isfinite(node)) and np.all(np.isfinite(current))):
+        raise MeasureError("a drain sweep holds a value that is not a number")
+    if np.any(np.diff(drain) >= 0):
+        raise MeasureError("the drain must fall through the sweep")
+    if current[0] == 0:
+        raise MeasureError("a cascode without current has no floor")
+    centre = drain[window:-window]
+    follow = (node[:-2 * window] - node[2 * window:]) / (drain[:-2 * window] - drain[2 * window:])
+    kept = current[window:-window] / current[0]
+    excess = np.maximum((follow - slope) / slope, ((1.0 - drop) - kept) / drop)
+    out = np.nonzero(excess >= 0)[0]
+    if out.size == 0:
+        raise MeasureError(f"the cascode stays in saturation down to {drain[-1]:.3f} V")
+    first = out[0]
+    if first == 0:
+        raise MeasureError(f"the cascode is out of saturation at the top of the sweep, {centre[0]:.3f} V")
+    share = -excess[first - 1] / (excess[first] - excess[first - 1])
+    return float(centre[first - 1] + share * (centre[first] - centre[first - 1]))
+
+
+# SWEEPS OF THE BASES
+def at_current(emitter, values, current):
+    """A value of a base sweep at the given emitter current, interpolated in the log of that current."""
+    emitter, values = np.asarray(emitter, dtype=float), np.asarray(values, dtype=float)
+    if emitter.size < 2 or emitter.size != values.size:
+        raise MeasureError("a base sweep needs equal records of at least two points")
+    if not (np.all(np.isfinite(emitter)) and np.all(np.isfinite(values))):
+        raise MeasureError("a base sweep holds a value that is not a number")
+    if np.any(emitter <= 0) or np.any(np.diff(emitter) <= 0):
+        raise MeasureError("the emitter current must be positive and rise through the sweep")
+    if not emitter[0] <= current <= emitter[-1]:
+        raise MeasureError(f"the sweep does not reach {current:.4g} A ({emitter[0]:.3g} to {emitter[-1]:.3g} A)")
+    return float(np.interp(np.log(current), np.log(emitter), values))
+
+
+# SIMULATOR LOGS
+def converged(log):
+    """Refuse an ngspice log whose operating point fell back to a transient or whose analysis stopped."""
+    for sign in ("Transient op started", "simulation(s) aborted", "Timestep too small"):
+        if sign.lower() in log.lower():
+            raise MeasureError(f"ngspice: {sign}")
+    return log

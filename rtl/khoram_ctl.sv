@@ -1,5 +1,5 @@
 // Conversion sequencer and range select for KHORAM.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module khoram_ctl
   import khoram_pkg::*;
@@ -7,9 +7,10 @@ module khoram_ctl
     input  logic       clk,
     input  logic       rst_n,
     input  logic [2:0] cmp,     // range k tripped, its hold below threshold
+    input  logic [1:0] clamp,   // range k clamped, its dump conducting
     output logic       rr,      // integrator reset to the steering rail
     output logic       rv,      // integrator reset to VRST
-    output logic       si,      // cascode steered to the integrator
+    output logic       si,      // integrator joined to the cascode
     output logic       sr,      // cascode steered to the rail
     output logic       ta,      // hold A joined to the integrator
     output logic       tb,
@@ -19,7 +20,8 @@ module khoram_ctl
     output logic       hb,
     output logic [1:0] range_sel,
     output logic       valid,
-    output logic       ovr
+    output logic       ovr,
+    output logic       window   // comparator gates open
 );
 
   // RESET SYNCHRONISER
@@ -56,13 +58,14 @@ module khoram_ctl
     end
 
   // SWITCH OUTPUTS
-  // SI stays closed through cycle 8, after SR has closed at 200 ns, so the cascode drain is
-  // never left without a path while the level shifters break before they make. The hold
-  // is frozen at 200 ns, so the integrator's last 25 ns on the rail reach no reading.
-  // Every output is a flop, decoded from the cycle being entered, so the level
-  // shifters never see a decode glitch. The reset state holds the integrator at
-  // VRST, the cascode on its rail and both holds in reset, with hold A on the
-  // buffer so that the buffer input is never left floating.
+  // SR closes at 200 ns and SI opens a cycle later, so the cascode drain is never left
+  // without a path. RR closes as SI opens at 225 ns, so the integrator, already cut from
+  // the frozen hold, resets to its rail with no cascode current through the switch, and
+  // the two changes share one switching event. At 375 ns RR opens as RV closes for the final
+  // 25 ns on the VRST copy. Every output is a flop, decoded from the cycle being entered, so
+  // the level shifters never see a decode glitch. The reset state holds the integrator at
+  // VRST, the cascode on its rail and both holds in reset, with hold A on the buffer so that
+  // the buffer input is never left floating.
   logic track;
 
   assign track = (cycle_next == 4'd15) || (cycle_next <= 4'd7);
@@ -70,41 +73,62 @@ module khoram_ctl
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       {rr, rv, si, sr} <= 4'b0101;
-      {ta, tb, ba, bb, ha, hb} <= 6'b001011;
+      {ta, tb, ha, hb} <= 4'b0011;
     end else begin
-      rr <= (cycle_next >= 4'd10) && (cycle_next <= 4'd14);
+      rr <= (cycle_next >= 4'(SAMPLE_CYCLE)) && (cycle_next <= 4'd14);
       rv <= (cycle_next == 4'd15);
-      si <= (cycle_next <= 4'd8);  // opens a cycle after SR closes
+      si <= (cycle_next < 4'(SAMPLE_CYCLE));
       sr <= (cycle_next >= 4'd8);
       ta <= !hold_b_next && track;
       tb <= hold_b_next && track;
-      ba <= !hold_b_next;
-      bb <= hold_b_next;
       ha <= hold_b_next;
       hb <= !hold_b_next;
     end
 
+  // BUFFER SELECT
+  // The buffer moves to the incoming hold on the falling edge after the read point
+  // (362.5 ns), while that hold still sits on its reference, so the charge that the buffer's
+  // input takes lands on the hold reference and not on the VRST copy at the final step.
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) {ba, bb} <= 2'b10;
+    else if (cycle == 4'(READ_CYCLE)) {ba, bb} <= {hold_b, !hold_b};
+
   // RANGE SELECT AND VALID
-  // The comparators decide on the hold frozen at 200 ns. They are registered
-  // once at 225 ns and used at 250 ns, which leaves a whole cycle for a
-  // marginal decision to resolve in the capture flop. VALID first rises in the
+  // The comparators decide on the hold frozen at 200 ns, and the clamp flags on the
+  // dumps of Ranges 0 and 1. All are registered once at 225 ns and used at 250 ns,
+  // which leaves a whole cycle for a marginal decision to resolve in the capture
+  // flop. A range is valid when its comparator has not tripped and its dump is off,
+  // so a clamped range is never reported. VALID first rises in the
   // second conversion after reset, whose hold (B) has had a whole 400 ns reset,
   // because a short reset pulse may leave hold A's reset incomplete.
   logic [2:0] cmp_q;
+  logic [1:0] clamp_q;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       cmp_q     <= 3'b000;
+      clamp_q   <= 2'b00;
       range_sel <= 2'd0;
       ovr       <= 1'b0;
       valid     <= 1'b0;
     end else begin
-      if (cycle_next == 4'(SAMPLE_CYCLE)) cmp_q <= cmp;
+      if (cycle_next == 4'(SAMPLE_CYCLE)) begin
+        cmp_q   <= cmp;
+        clamp_q <= clamp;
+      end
       if (cycle_next == 4'(RANGE_CYCLE)) begin
-        range_sel <= !cmp_q[0] ? 2'd0 : (!cmp_q[1] ? 2'd1 : 2'd2);
+        range_sel <= !(cmp_q[0] || clamp_q[0]) ? 2'd0 : (!(cmp_q[1] || clamp_q[1]) ? 2'd1 : 2'd2);
         ovr       <= cmp_q[2];
       end
       valid <= (cycle_next == 4'(READ_CYCLE)) && (warm == 2'd2);
     end
+
+  // COMPARATOR WINDOW
+  // The comparators reach the control through gates that open on the falling edge in the
+  // cycle before the capture and close on the falling edge after it, so a comparator that
+  // flips at a hold swap or in mid-integration changes no control input.
+  always_ff @(negedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) window <= 1'b0;
+    else window <= (cycle == 4'(SAMPLE_CYCLE - 1));
 
 endmodule

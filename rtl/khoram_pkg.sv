@@ -1,5 +1,5 @@
 // Shared constants and the trim task for the KHORAM control.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 package khoram_pkg;
 

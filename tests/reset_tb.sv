@@ -5,7 +5,8 @@ module reset_tb;
   logic       clk = 1'b0;
   logic       rst_n;
   logic [2:0] cmp;
-  logic       rr, rv, si, sr, ta, tb, ba, bb, ha, hb, valid, ovr;
+  logic [1:0] clamp;
+  logic       rr, rv, si, sr, ta, tb, ba, bb, ha, hb, valid, ovr, window;
   logic [1:0] range_sel;
   int         unknown = 0;
   int         checks = 0;
@@ -20,10 +21,10 @@ module reset_tb;
   always #12.5 clk = !clk;
 
   task automatic check(input string when);
-    logic [13:0] outputs;
-    outputs = {rr, rv, si, sr, ta, tb, ba, bb, ha, hb, range_sel, valid, ovr};
+    logic [14:0] outputs;
+    outputs = {window, rr, rv, si, sr, ta, tb, ba, bb, ha, hb, range_sel, valid, ovr};
     checks++;
-    for (int k = 0; k < 14; k++)
+    for (int k = 0; k < 15; k++)
       if ($isunknown(outputs[k])) begin
         unknown++;
         $display("unknown output bit %0d %s at %0t", k, when, $time);
@@ -48,20 +49,21 @@ module reset_tb;
   endtask
 
   initial begin
-    // ASSERTED FROM THE START, comparators random
+    // ASSERTED FROM THE START, comparators and clamp flags random
     rst_n = 1'b1;
     cmp = 3'bxxx;
+    clamp = 2'bxx;
     #1 rst_n = 1'b0;
     #1 check("after reset is asserted");
     repeat (10) begin
-      @(negedge clk) cmp = 3'($urandom(seed));
+      @(negedge clk) {cmp, clamp} = 5'($urandom(seed));
       check("in reset");
     end
 
     // RELEASED for five conversions
     @(negedge clk) rst_n = 1'b1;
     repeat (5 * 16) begin
-      @(negedge clk) cmp = 3'($urandom(seed));
+      @(negedge clk) {cmp, clamp} = 5'($urandom(seed));
       check("running");
       track_valid();
     end

@@ -191,6 +191,26 @@ class Conversions(unittest.TestCase):
         errors, judged = figures.range_errors(figures.levels(records))
         self.assertEqual((errors, judged), (1, 4))
 
+    def test_first_conversion_after_each_step(self):
+        # Range 0 is wrong in the first 50 uA conversion only, and the first 5 mA one is right
+        steps = [0.0] * 2 + [100e-9] * 3 + [50e-6] * 3 + [5e-3] * 3
+        picked = [0, 0, 0, 0, 0, 0, 1, 1, 2, 2, 2]
+        time, signals = conversion_record(steps, picked)
+        runs = figures.levels(figures.conversions(time, signals, 1.2))
+        self.assertEqual(figures.first_range_errors(runs), 1)
+        self.assertEqual(figures.range_errors(runs)[0], 0)
+        # a wrong range later in a level is not a first-conversion error
+        picked = [0, 0, 0, 0, 2, 1, 1, 1, 2, 2, 2]
+        time, signals = conversion_record(steps, picked)
+        runs = figures.levels(figures.conversions(time, signals, 1.2))
+        self.assertEqual(figures.first_range_errors(runs), 0)
+
+    def test_first_conversion_near_a_trip_point_fails(self):
+        time, signals = conversion_record([16e-6] * 3, [1] * 3)
+        runs = figures.levels(figures.conversions(time, signals, 1.2))
+        with self.assertRaises(MeasureError):
+            figures.first_range_errors(runs)
+
     def test_fewer_judged_than_planned_fails(self):
         time, signals = conversion_record([100e-9] * 4, [0] * 4)
         records = figures.conversions(time, signals, 1.2)

@@ -11,10 +11,13 @@ Vddd vddd 0 pwl(0 {vddd*ramp0} {tramp} {vddd})
 Iref 0 iref pwl(0 {10u*ramp0} {tramp} 10u)
 Ciref iref 0 1p
 
-* CLK at 40 MHz through 50 ohm with 1 ns edges; RST_N released at trel.
-* The control starts its first conversion (tfirst) on the fourth clock edge after release.
-.param tfirst={trel+82n}
-Vclk clk_s 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
+* CLK at 40 MHz through 50 ohm, rising at 5.5 ns and every 25 ns after, with 1 ns edges
+* (10 to 90%) whose corners are rounded as a real generator's are. A pulse source's sharp
+* corners would each restart ngspice's time step, four times a clock period.
+* RST_N released at trel; the control starts its first conversion (tfirst) on the fourth
+* clock edge after release.
+.param tfirst={trel+82n} kedge=8.74
+Bclk clk_s 0 v={vddd*0.5*(1+tanh(kedge*sin(2*pi*40e6*(time-5.5n))))}
 Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+1n} {vddd})
 Rrst rst_s rst_n 50
@@ -23,26 +26,26 @@ Rrst rst_s rst_n 50
 Vsense iin iin_s 0
 Csense iin 0 2p
 
-* TRIM CODES, centre by default
+* TRIM CODES, centre by default, on VDD-level pins that are low for a set bit
 .param t1code=16 k1code=4 t2code=16 k2code=8
-.func bit(code, k) {vddd*(floor(code/2**k) - 2*floor(code/2**(k+1)))}
-Vt14 t14 0 {bit(t1code,4)}
-Vt13 t13 0 {bit(t1code,3)}
-Vt12 t12 0 {bit(t1code,2)}
-Vt11 t11 0 {bit(t1code,1)}
-Vt10 t10 0 {bit(t1code,0)}
-Vk12 k12 0 {bit(k1code,2)}
-Vk11 k11 0 {bit(k1code,1)}
-Vk10 k10 0 {bit(k1code,0)}
-Vt24 t24 0 {bit(t2code,4)}
-Vt23 t23 0 {bit(t2code,3)}
-Vt22 t22 0 {bit(t2code,2)}
-Vt21 t21 0 {bit(t2code,1)}
-Vt20 t20 0 {bit(t2code,0)}
-Vk23 k23 0 {bit(k2code,3)}
-Vk22 k22 0 {bit(k2code,2)}
-Vk21 k21 0 {bit(k2code,1)}
-Vk20 k20 0 {bit(k2code,0)}
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+Et14 t14 0 vdd 0 {1-bit(t1code,4)}
+Et13 t13 0 vdd 0 {1-bit(t1code,3)}
+Et12 t12 0 vdd 0 {1-bit(t1code,2)}
+Et11 t11 0 vdd 0 {1-bit(t1code,1)}
+Et10 t10 0 vdd 0 {1-bit(t1code,0)}
+Ek12 k12 0 vdd 0 {1-bit(k1code,2)}
+Ek11 k11 0 vdd 0 {1-bit(k1code,1)}
+Ek10 k10 0 vdd 0 {1-bit(k1code,0)}
+Et24 t24 0 vdd 0 {1-bit(t2code,4)}
+Et23 t23 0 vdd 0 {1-bit(t2code,3)}
+Et22 t22 0 vdd 0 {1-bit(t2code,2)}
+Et21 t21 0 vdd 0 {1-bit(t2code,1)}
+Et20 t20 0 vdd 0 {1-bit(t2code,0)}
+Ek23 k23 0 vdd 0 {1-bit(k2code,3)}
+Ek22 k22 0 vdd 0 {1-bit(k2code,2)}
+Ek21 k21 0 vdd 0 {1-bit(k2code,1)}
+Ek20 k20 0 vdd 0 {1-bit(k2code,0)}
 
 * MACRO, each VOUT into the 2 pF ADC load
 XDUT vdd vddd 0 iin iref clk rst_n t14 t13 t12 t11 t10 k12 k11 k10 t24 t23 t22 t21 t20 k23 k22 k21 k20
@@ -59,15 +62,29 @@ Covr ovr 0 20f
 
 * INITIAL SOLUTION
 * The control's bridges only settle once the transient runs, and the operating point does
-* not converge while its level-shifter latches float. These nodes are held at the reset
-* state while the first point is solved, then released.
-.ic v(xdut.xctl.xls_rr.x)=0 v(xdut.xctl.xls_rr.xb)={vdd*ramp0} v(xdut.xctl.xls_rr.n1)={vdd*ramp0} v(xdut.xctl.rr_p)=0 v(xdut.rr_n)={vdd*ramp0}
-.ic v(xdut.xctl.xls_rv.x)={vdd*ramp0} v(xdut.xctl.xls_rv.xb)=0 v(xdut.xctl.xls_rv.n1)=0 v(xdut.xctl.rv_p)={vdd*ramp0} v(xdut.rv_n)=0
-.ic v(xdut.xctl.xls_si.x)=0 v(xdut.xctl.xls_si.xb)={vdd*ramp0} v(xdut.xctl.xls_si.n1)={vdd*ramp0} v(xdut.xctl.si_p)=0 v(xdut.si_n)={vdd*ramp0}
-.ic v(xdut.xctl.xls_sr.x)={vdd*ramp0} v(xdut.xctl.xls_sr.xb)=0 v(xdut.xctl.xls_sr.n1)=0 v(xdut.xctl.sr_p)={vdd*ramp0} v(xdut.sr_n)=0
-.ic v(xdut.xctl.xls_ta.x)=0 v(xdut.xctl.xls_ta.xb)={vdd*ramp0} v(xdut.xctl.xls_ta.n1)={vdd*ramp0} v(xdut.xctl.ta_p)=0 v(xdut.ta_n)={vdd*ramp0}
-.ic v(xdut.xctl.xls_tb.x)=0 v(xdut.xctl.xls_tb.xb)={vdd*ramp0} v(xdut.xctl.xls_tb.n1)={vdd*ramp0} v(xdut.xctl.tb_p)=0 v(xdut.tb_n)={vdd*ramp0}
-.ic v(xdut.xctl.xls_ba.x)={vdd*ramp0} v(xdut.xctl.xls_ba.xb)=0 v(xdut.xctl.xls_ba.n1)=0 v(xdut.xctl.ba_p)={vdd*ramp0} v(xdut.ba_n)=0
-.ic v(xdut.xctl.xls_bb.x)=0 v(xdut.xctl.xls_bb.xb)={vdd*ramp0} v(xdut.xctl.xls_bb.n1)={vdd*ramp0} v(xdut.xctl.bb_p)=0 v(xdut.bb_n)={vdd*ramp0}
-.ic v(xdut.xctl.xls_ha.x)={vdd*ramp0} v(xdut.xctl.xls_ha.xb)=0 v(xdut.xctl.xls_ha.n1)=0 v(xdut.xctl.ha_p)={vdd*ramp0} v(xdut.ha_n)=0
-.ic v(xdut.xctl.xls_hb.x)={vdd*ramp0} v(xdut.xctl.xls_hb.xb)=0 v(xdut.xctl.xls_hb.n1)=0 v(xdut.xctl.hb_p)={vdd*ramp0} v(xdut.hb_n)=0
+* not converge while the switch lines float. They are held at the reset state while the
+* first point is solved, then released. Each held node costs a search of its matrix row in
+* every iteration of the operating point, so only the ten switch lines are held.
+.ic v(xdut.rr_n)={vdd*ramp0}
+.ic v(xdut.rv_n)=0
+.ic v(xdut.si_n)={vdd*ramp0}
+.ic v(xdut.sr_n)=0
+.ic v(xdut.ta_n)={vdd*ramp0}
+.ic v(xdut.tb_n)={vdd*ramp0}
+.ic v(xdut.ba_n)=0
+.ic v(xdut.bb_n)={vdd*ramp0}
+.ic v(xdut.ha_n)=0
+.ic v(xdut.hb_n)=0
+* The reference's loop has a second, dead state at zero current, and Newton reaches the
+* operating point only from near its levels. These starting values are the typical corner's
+* operating point, with the slope of each over the supply; they are released once Newton
+* converges.
+.nodeset v(iref)={ramp0*(0.763-0.102*(vdd-3.3))} v(xdut.xbias.pd)={ramp0*(2.401+1.107*(vdd-3.3))}
++ v(xdut.xbias.p1)={ramp0*(2.272+1.083*(vdd-3.3))} v(xdut.xbias.y)={ramp0*(2.474+1.093*(vdd-3.3))}
++ v(xdut.vref)={ramp0*(2.351-0.019*(vdd-3.3))} v(xdut.xbias.c1)={ramp0*(1.331+0.083*(vdd-3.3))}
++ v(xdut.xbias.c2)={ramp0*(1.334+0.082*(vdd-3.3))} v(xdut.tap)={ramp0*(1.039-0.007*(vdd-3.3))}
++ v(iin)={ramp0*(0.251-0.001*(vdd-3.3))}
+* The two start-up timers of the bias cell charge their capacitors from a current source, so
+* their level in the operating point is set only by that source's collapse at the rail, and
+* Newton stalls on it. They are held where start-up leaves them, at VDD.
+.ic v(xdut.tmr)={vdd*ramp0} v(xdut.xbias.tmrq)={vdd*ramp0}

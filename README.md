@@ -23,55 +23,59 @@ clock and reports the valid range.
 
 ## Results
 
-First transistor cut, simulated from schematic netlists with the kit's models. The column
-"run" names where each figure comes from: "CI" is one run of `signoff run signoff/khoram.toml`
-on a clean clone of this project (started 2026-12-21 22:33 UTC, the command that CI runs),
-read from its logs before it had finished; "sim" is `signoff sim signoff/khoram.toml BENCH
---corner CORNER` run on its own, and "block run" a bench or scratch run of one block recorded in
-doc/design_notes.rst.
-The worst value over the corners (tt, slow, cold, fast) and, for trim, over the fixed-seed
-mismatch samples is shown with where it occurred. A row is met only where every corner gave a
-value within its limit; every other row stands in signoff/pending with its reason. The noise
-figure is an estimate from .noise plus kTC, not a transient noise run.
+Simulated from the schematic netlists with the kit's models, with the splitter extracted from
+its drawn layout. The column "run" names where each figure comes from: "sim" is `signoff sim
+signoff/khoram.toml BENCH --corner CORNER` run on its own on 2026-12-22 (its folder under
+build/signoff), "review" the same command on the scratch configuration of the design review's
+DC benches, and "CI" the clean-clone run of `make test` recorded in doc/design_notes.rst. The
+worst value over the corners run is shown, with where it occurred. A row is met only where
+every corner gave a value within its limit; every other row stands in signoff/pending with its
+reason. Rows not run in CI (linearity, trim, both step rows, startup) keep their first-cut
+figures in doc/design_notes.rst; the CPU table there says why.
 
 | row | limit | worst figure | where | run | status |
 |---|---|---|---|---|---|
-| function_typical | 0 wrong RANGE | 0 | tt | CI | met |
-| function | 0 wrong RANGE | 8 | cold (3 at slow, none at fast) | CI | missed |
-| nonlinearity | 1 % of reading | 1.15 | tt (cold 99, wrong ranges picked) | CI | missed |
-| nonlinearity_9ma (stretch) | 1 % of reading | 1.33 | tt | CI | missed |
-| ratio_flatness | 0.3 % | 0.0151 | tt (0.0116 to 0.0151 at all four) | CI | met |
-| trim | 0.5 % | 0.321 | sample 5, tt (nine of ten samples; sample 3 gave no figure at -40 C) | CI | missed |
-| step_high | 1 % of final | 31.3 | tt, step down (2.23 up; 16.3 down at fast; about 5 both ways at cold) | CI | missed |
-| step_low | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
-| loop_margin | 45 degrees | 85.1 | fast, 50 nA (85.8 tt; no figure at slow, where the operating points take minutes each) | sim at fast and slow, block run at tt | missed |
-| buffer_margin | 55 degrees | 75.3 | fast (75.3 to 77.0 at all four) | block run, sim at each corner | met |
-| limit_margin | 45 degrees | 73.1 | fast, dump 0 at 1 mA (76.8 tt, 76.0 slow, 88.9 cold) | sim at slow, cold and fast, block run at tt | met |
-| startup | 1 % of final | no figure | | stopped at its 15-minute limit in CI (see design notes, R8) | open |
-| noise (estimate) | 0.5 fC rms | 1.14 | tt at 125 C | sim, first-cut buffer | missed |
-| power | 1.8 mW | 1.46 | tt, 5 mA (1.31 at 50 nA) | sim, before SI moved to 225 ns | met |
-| logic_reset | 0 unknown outputs | 0 | Icarus | benches/logic.sh | met |
-| valid_window | 0 cycles | 0 | Icarus | benches/logic.sh | met |
-| buffer_error_change (R3) | 5 uV | 2.82 | fast (1.27 to 2.82 at all four) | block run, sim at each corner | met |
-| buffer_settling (R13) | 150 ns | 171.4 | slow (93 to 122 elsewhere) | block run, sim at each corner | missed |
-| model_agreement, logic_bench, flow rows | | not built | | | open |
-| start_level, dump_leakage, range_edges, drive_9ma, splitter_alpha, node_b_9ma, swing, hold_alternation | | benches not built | | | open |
+| function_typical | 0 wrong RANGE | 0 | tt | sim (744 s) | met |
+| function | 0 wrong RANGE | 0 at tt | slow has no figure (over 25 minutes) | sim, CI | open |
+| first_conversions (R23) | 0 | 2 | tt | sim | missed |
+| ratio_flatness (macro bench) | 0.3 % | 0.0144 | slow (0.0053 cold; no figure at fast) | sim | open |
+| ratio_flatness (extracted splitter alone) | 0.3 % | 0.0196 | tt (0.0062 to 0.0196 at all four) | splitter configuration | met |
+| loop_margin | 45 degrees | 85.9 | cold (86.2 slow; no figure at fast) | sim | open |
+| limit_margin | 45 degrees | 78.3 | slow (80.6 tt, 83.9 cold, 78.8 fast) | sim | met |
+| buffer_margin | 55 degrees | 68.9 | tt (65.9 to 72.3 in block runs at all four) | sim | met |
+| buffer_settling (R13) | 150 ns | 78.7 | tt (67 to 94 in block runs) | sim | met |
+| buffer_error_change (R3) | 5 uV | 1.10 | tt (0.8 to 2.0 in block runs) | sim | met |
+| noise (estimate) | 0.5 fC rms | 0.830 | slow and cold at 125 C (front end 0.762) | sim | missed |
+| power | 1.8 mW | 1.717 | tt | sim | met |
+| clamp_margins (R17, R26, R27) | 50 mV | 228 | tt | sim | met at tt |
+| reference_margin (R16) | 45 degrees | 55.1 | slow (57.5 tt) | sim | met at tt, slow |
+| VRST level and headroom (R18) | 2.28 to 2.42 V, 0.3 V | 2.3665 V, 0.334 V | slow | sim | met at tt, slow |
+| reference_startup | 40 us | 8.6 | slow (4.9 tt) | sim | met at tt, slow |
+| dump_leakage (R2) | 0.03 % | 0.0117 | cold | review | met |
+| drive_9ma (R5) | 0 uA | 1903 | cold | review | met |
+| splitter_alpha (R6) | 0.1 % | 0.0393 | slow | review | met |
+| node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt) | review | see CI |
+| swing (R11) | 0.7 V | 0.901 | tt (1.148 slow) | review | see CI |
+| logic_reset, valid_window | 0 | 0 | Icarus | CI | met |
+| nonlinearity, trim, step_high, step_low, startup | | not run in CI | | | open |
+| model_agreement, logic_bench, flow rows, start_level, range_edges, hold_alternation | | not built | | | open |
 
 ![Conversion staircase at tt](doc/convert_tt.png)
 
-The staircase above is the convert bench at tt from that run. doc/design_notes.rst shows the
-waveforms at 50 nA and 5 mA from an earlier `waves` run (doc/waveforms_tt.png). Both plots are
-made by doc/plots.py.
+The staircase above is the convert bench at tt from the run named in the table
+(`python3 doc/plots.py build/signoff/small.convert.tt`). The drawn splitter is in
+doc/splitter_layout.png.
 
 ## Use
 
 The project needs these tools on the path: ngspice 45 with XSPICE and the Icarus d_cosim
-model (ivlng), xschem, Icarus Verilog, GNU make, Python 3 with NumPy, and `signoff`, the
-sign-off command installed on the machine. The IHP SG13G2 kit is read from `$PDK_ROOT`
-(default /opt/pdk).
+model (ivlng), xschem, Icarus Verilog, GNU make, Python 3 with NumPy, Magic for the drawn
+splitter, and `signoff`, the sign-off command installed on the machine; doc/plots.py also needs
+matplotlib. The IHP SG13G2 kit is read from `$PDK_ROOT` (default /opt/pdk).
 
 Main job, a whole-macro conversion staircase through all three ranges at the typical corner,
-printing each conversion's readings and RANGE:
+printing each conversion's readings and RANGE. It takes about 13 minutes on one core and
+prints a line each minute while it simulates:
 
     make convert
 
@@ -80,8 +84,9 @@ on every configuration in signoff/, then the pending list):
 
     make test
 
-`signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on signoff/pending, with its reason.
+`signoff` is the project's sign-off, a tool that the project needs: only a last line of SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, with
+its reason. The Makefile prints each configuration's wall time, and .ci/run its CPU time.
 
 ## Layout of the project
 
@@ -92,6 +97,7 @@ OPEN means that everything that failed is on signoff/pending, with its reason.
 | rtl/ | SystemVerilog control, the trim task and the d_cosim wrapper |
 | benches/ | ngspice decks, one per row, and the scripts that read their waveforms |
 | meas/ | measurement code: conversions, fits, ratios, settling, noise |
-| tests/ | tests of the measurement code and the trim task, and the planted fault |
+| tests/ | tests of the measurement code and the trim task, their inputs (tests/cases) and the planted faults |
+| layout/ | the splitter core as a Magic Tcl script, built into build/layout by the Makefile |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | doc/ | design review, design notes, and the plots with their generator |
