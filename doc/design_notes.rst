@@ -105,6 +105,16 @@ Runs of ``build/scratch/review.toml`` with ``signoff sim``, one a corner:
   left between VRST and the cascode's saturation at 9 mA and 20 uA): 0.880 and 0.901 V at
   tt, 0.767 and 1.148 V at slow. At cold and fast the sweep stalled for 30 minutes in gmin
   stepping at the two dump onsets (about 20 uA and 330 uA).
+* What holds ``levels`` back at -40 C (copies of its decks run with ngspice alone): the bias
+  cell. Without it, the 9 mA drain sweep at cold took 43 s against 389 s, and the 20 uA sweep
+  97 s against more than 10 minutes; gmin stepping failed at its bandgap transistor. Each DC
+  analysis's first point took 12000 to 15000 Newton iterations (35 to 45 s). The bias cell
+  alone solves in 0.1 s, and the front end uses only VREFQ from it, as VRST. A sweep that
+  takes VRST from a separate operating point and leaves the bias cell out is the next step.
+* At cold 20 uA of input sits at dump 0's onset (node A 3.3 mV above VL; the dump base goes
+  from 5e-8 V at 19.97 uA to 1.83 V at 21.4 uA), and a raw reading of the cold 20 uA drain
+  sweep puts the dump's takeover at a drain of about 1.79 V, about 0.56 V below VRST, under
+  the swing row's 0.7 V. That reading needs the bench's own measurement to confirm it.
 * Node C's collector-base voltage reaches 0.51 V at slow, against the plan's 0.1 to 0.3 V.
 * gmin below its default of 1e-12 makes the 72 dummy devices singular, and the first
   operating point fails.
@@ -395,8 +405,14 @@ above:
      - 20 a run est.
      - no
 
-The benches in CI add to about 220 CPU-minutes with the splitter's configuration and the
-planted fault, under the 300 CPU-minute budget; the CI run's own figure is below. Linearity,
+The benches in CI were estimated at about 220 CPU-minutes with the splitter's configuration
+and the planted fault. The clean-clone run of ``.ci/run`` with an empty HOME (started
+2026-12-22 18:55 UTC, eight cores shared with one other job) took 2477 s and 169 CPU-minutes of
+user time; ``signoff/khoram.toml`` took 2444 s and ``signoff/splitter.toml`` 30 s. In it the
+convert runs at cold and fast stopped with 6e-21 s steps (cold at 10.41 us in the 5 mA level,
+in dump 0; fast at 14.55 us in the 200 uA level, in the bandgap's Q1), slow met its
+25-minute limit, and the margins bench at cold met its 25 minutes; these are open under the
+function and clamp_margins rows. Linearity,
 trim, both step rows and startup would add about 350 more, so they are left out of the
 configuration and their rows stand in signoff/pending until the rate closes. Two decks were
 made cheaper without changing what they measure: ``ratio`` and ``trim`` now step through

@@ -27,7 +27,8 @@ Simulated from the schematic netlists with the kit's models, with the splitter e
 its drawn layout. The column "run" names where each figure comes from: "sim" is `signoff sim
 signoff/khoram.toml BENCH --corner CORNER` run on its own on 2026-12-22 (its folder under
 build/signoff), "review" the same command on the scratch configuration of the design review's
-DC benches, and "CI" the clean-clone run of `make test` recorded in doc/design_notes.rst. The
+DC benches, and "CI" the clean-clone run of `.ci/run` with an empty HOME on 2026-12-22 at 18:55 UTC (41
+minutes, 169 CPU-minutes on 8 cores; doc/design_notes.rst). The
 worst value over the corners run is shown, with where it occurred. A row is met only where
 every corner gave a value within its limit; every other row stands in signoff/pending with its
 reason. Rows not run in CI (linearity, trim, both step rows, startup) keep their first-cut
@@ -36,26 +37,26 @@ figures in doc/design_notes.rst; the CPU table there says why.
 | row | limit | worst figure | where | run | status |
 |---|---|---|---|---|---|
 | function_typical | 0 wrong RANGE | 0 | tt | sim (744 s) | met |
-| function | 0 wrong RANGE | 0 at tt | slow has no figure (over 25 minutes) | sim, CI | open |
+| function | 0 wrong RANGE | 0 at tt | cold and fast stop at 10.4 and 14.5 us with a 6e-21 s step; slow over 25 minutes | CI | open |
 | first_conversions (R23) | 0 | 2 | tt | sim | missed |
-| ratio_flatness (macro bench) | 0.3 % | 0.0144 | slow (0.0053 cold; no figure at fast) | sim | open |
+| ratio_flatness (macro bench) | 0.3 % | 0.0144 | slow (0.0053 cold; no figure at fast) | sim, CI | open |
 | ratio_flatness (extracted splitter alone) | 0.3 % | 0.0196 | tt (0.0062 to 0.0196 at all four) | splitter configuration | met |
-| loop_margin | 45 degrees | 85.9 | cold (86.2 slow; no figure at fast) | sim | open |
-| limit_margin | 45 degrees | 78.3 | slow (80.6 tt, 83.9 cold, 78.8 fast) | sim | met |
-| buffer_margin | 55 degrees | 68.9 | tt (65.9 to 72.3 in block runs at all four) | sim | met |
-| buffer_settling (R13) | 150 ns | 78.7 | tt (67 to 94 in block runs) | sim | met |
-| buffer_error_change (R3) | 5 uV | 1.10 | tt (0.8 to 2.0 in block runs) | sim | met |
-| noise (estimate) | 0.5 fC rms | 0.830 | slow and cold at 125 C (front end 0.762) | sim | missed |
-| power | 1.8 mW | 1.717 | tt | sim | met |
-| clamp_margins (R17, R26, R27) | 50 mV | 228 | tt | sim | met at tt |
-| reference_margin (R16) | 45 degrees | 55.1 | slow (57.5 tt) | sim | met at tt, slow |
-| VRST level and headroom (R18) | 2.28 to 2.42 V, 0.3 V | 2.3665 V, 0.334 V | slow | sim | met at tt, slow |
-| reference_startup | 40 us | 8.6 | slow (4.9 tt) | sim | met at tt, slow |
-| dump_leakage (R2) | 0.03 % | 0.0117 | cold | review | met |
-| drive_9ma (R5) | 0 uA | 1903 | cold | review | met |
-| splitter_alpha (R6) | 0.1 % | 0.0393 | slow | review | met |
-| node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt) | review | see CI |
-| swing (R11) | 0.7 V | 0.901 | tt (1.148 slow) | review | see CI |
+| loop_margin | 45 degrees | 85.9 | cold (86.2 slow; no figure at fast) | sim, CI | open |
+| limit_margin | 45 degrees | 78.3 | slow (80.6 tt, 83.9 cold, 78.8 fast) | CI | met |
+| buffer_margin | 55 degrees | 65.9 | worst of four corners | CI | met |
+| buffer_settling (R13) | 150 ns | 94.2 | worst of four corners | CI | met |
+| buffer_error_change (R3) | 5 uV | 1.97 | worst of four corners | CI | met |
+| noise (estimate) | 0.5 fC rms | 0.830 | slow and cold at 125 C (front end 0.762; 0.764 to 0.830 over four) | CI | missed |
+| power | 1.8 mW | 1.717 | tt | CI | met |
+| clamp_margins (R17, R26, R27) | 50 mV | 155 | fast (228 tt, 276 slow; no figure at cold, over 25 minutes) | CI | open |
+| reference_margin (R16) | 45 degrees | 55.1 | slow (57.5 tt) | CI | met |
+| VRST level and headroom (R18) | 2.28 to 2.42 V, 0.3 V | 2.3415 to 2.3665 V, 0.334 V | fast to slow, slow | CI | met |
+| reference_startup | 40 us | 8.6 | slow (4.9 tt) | CI | met |
+| dump_leakage (R2) | 0.03 % | 0.0117 | cold | CI | met |
+| drive_9ma (R5) | 0 uA | 1903 | cold | CI | met |
+| splitter_alpha (R6) | 0.1 % | 0.0393 | slow | CI | met |
+| node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt; no figure at cold and fast) | review, CI | open |
+| swing (R11) | 0.7 V | 0.901 | tt (1.148 slow; no figure at cold and fast) | review, CI | open |
 | logic_reset, valid_window | 0 | 0 | Icarus | CI | met |
 | nonlinearity, trim, step_high, step_low, startup | | not run in CI | | | open |
 | model_agreement, logic_bench, flow rows, start_level, range_edges, hold_alternation | | not built | | | open |
