@@ -412,7 +412,10 @@ user time; ``signoff/khoram.toml`` took 2444 s and ``signoff/splitter.toml`` 30 
 convert runs at cold and fast stopped with 6e-21 s steps (cold at 10.41 us in the 5 mA level,
 in dump 0; fast at 14.55 us in the 200 uA level, in the bandgap's Q1), slow met its
 25-minute limit, and the margins bench at cold met its 25 minutes; these are open under the
-function and clamp_margins rows. Linearity,
+function and clamp_margins rows. That run ended in SIGNOFF FAIL only because clamp_margins at
+cold was not yet on the pending list. The second clean-clone run (started 19:57 UTC, with that
+row added) printed the same figures and stops, took 2443 s and 164 CPU-minutes, and ended with
+SIGNOFF OPEN for khoram (2419 s) and SIGNOFF PASS for the splitter (21 s). Linearity,
 trim, both step rows and startup would add about 350 more, so they are left out of the
 configuration and their rows stand in signoff/pending until the rate closes. Two decks were
 made cheaper without changing what they measure: ``ratio`` and ``trim`` now step through

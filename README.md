@@ -27,8 +27,9 @@ Simulated from the schematic netlists with the kit's models, with the splitter e
 its drawn layout. The column "run" names where each figure comes from: "sim" is `signoff sim
 signoff/khoram.toml BENCH --corner CORNER` run on its own on 2026-12-22 (its folder under
 build/signoff), "review" the same command on the scratch configuration of the design review's
-DC benches, and "CI" the clean-clone run of `.ci/run` with an empty HOME on 2026-12-22 at 18:55 UTC (41
-minutes, 169 CPU-minutes on 8 cores; doc/design_notes.rst). The
+DC benches, and "CI" the clean-clone run of `.ci/run` with an empty HOME started on 2026-12-22 at 19:57 UTC
+(2443 s, 164 CPU-minutes on 8 cores, exit 0: SIGNOFF OPEN for khoram, SIGNOFF PASS for the
+splitter; an 18:55 run gave the same figures; doc/design_notes.rst). The
 worst value over the corners run is shown, with where it occurred. A row is met only where
 every corner gave a value within its limit; every other row stands in signoff/pending with its
 reason. Rows not run in CI (linearity, trim, both step rows, startup) keep their first-cut
