@@ -54,15 +54,19 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "$<: no GDS written"; exit 1; }
 
 # MAIN JOB
-# A whole-macro staircase through the three ranges at the typical corner
-# (about 13 minutes on one core; a line a minute shows that the simulation is running)
+# A whole-macro tour of the three ranges, up and back down, at the typical corner (about
+# 4 minutes on one core, a line a minute while it simulates). The full staircase is the
+# convert bench of signoff/khoram.toml.
+TOUR := build/signoff/khoram.tour/spec/convert/tt_tour_1.0
+
 convert: all
-	@signoff sim signoff/khoram.toml convert --corner tt > build/convert.log 2>&1 & job=$$!; \
+	@signoff sim signoff/khoram.toml convert --corner tt --at tour=1 --out build/signoff/khoram.tour \
+	  > build/convert.log 2>&1 & job=$$!; \
 	  start=$$(date +%s); \
 	  while kill -0 $$job 2>/dev/null; do sleep 60; \
 	    kill -0 $$job 2>/dev/null && echo "convert at tt: $$(( ($$(date +%s) - start) / 60 )) minutes, still simulating"; \
 	  done; wait $$job; status=$$?; \
-	  grep -h "^conversion\|^judged\|range_errors" build/signoff/khoram.sim.convert/spec/convert/tt/run.log; \
+	  grep -h "^conversion\|^judged\|range_errors" $(TOUR)/post.log; \
 	  tail -4 build/convert.log; exit $$status
 
 # TESTS

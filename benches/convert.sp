@@ -5,21 +5,25 @@
 * STAIRCASE
 * Zero, then 100 nA, 5 uA, 50 uA, 200 uA, 1 mA, 5 mA and back down, 4 conversions a level.
 * Steps land 50 ns before a conversion starts, with 10 ns edges.
-.param tc0={tfirst} tl={4*400n}
+* tour=1 (make convert) is a shorter staircase through every range, up and back down, with
+* three conversions a level
+.param tour=0
+.param tc0={tfirst} tl={tour ? 3*400n : 4*400n}
+.param i2={tour ? 50u : 5u} i3={tour ? 5m : 50u} i4={tour ? 50u : 200u} i5={tour ? 100n : 1m}
 Iin iin_s 0 pwl(0 0
 + {tc0+1*tl-50n} 0     {tc0+1*tl-40n} 100n
-+ {tc0+2*tl-50n} 100n  {tc0+2*tl-40n} 5u
-+ {tc0+3*tl-50n} 5u    {tc0+3*tl-40n} 50u
-+ {tc0+4*tl-50n} 50u   {tc0+4*tl-40n} 200u
-+ {tc0+5*tl-50n} 200u  {tc0+5*tl-40n} 1m
-+ {tc0+6*tl-50n} 1m    {tc0+6*tl-40n} 5m
++ {tc0+2*tl-50n} 100n  {tc0+2*tl-40n} {i2}
++ {tc0+3*tl-50n} {i2}  {tc0+3*tl-40n} {i3}
++ {tc0+4*tl-50n} {i3}  {tc0+4*tl-40n} {i4}
++ {tc0+5*tl-50n} {i4}  {tc0+5*tl-40n} {i5}
++ {tc0+6*tl-50n} {i5}  {tc0+6*tl-40n} 5m
 + {tc0+7*tl-50n} 5m    {tc0+7*tl-40n} 1m
 + {tc0+8*tl-50n} 1m    {tc0+8*tl-40n} 200u
 + {tc0+9*tl-50n} 200u  {tc0+9*tl-40n} 50u
 + {tc0+10*tl-50n} 50u  {tc0+10*tl-40n} 5u
 + {tc0+11*tl-50n} 5u   {tc0+11*tl-40n} 100n)
 
-.csparam tstop={tfirst+12*4*400n}
+.csparam tstop={tfirst+(tour ? 6 : 12)*tl}
 
 .control
 set num_threads=1

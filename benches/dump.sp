@@ -36,6 +36,7 @@ Xdet0 d0 cl0 vdd vddd 0 clampdet
 Xdet1 d1 cl1 vdd vddd 0 clampdet
 
 .nodeset v(unit)=0.6 v(na)=0.95 v(nb)=0.95 v(nc)=0.95 v(vg)=1.8 v(vl)=0.9 v(d0)=0 v(d1)=0
+.nodeset v(xlim0.x)=3.29 v(xlim0.x1)=2.13 v(xlim0.tail)=0.26 v(xlim1.x)=3.30 v(xlim1.x1)=2.12 v(xlim1.tail)=0.31
 
 * gmin stays at its default 1e-12 S, because below it the dummy units on VSS leave the matrix
 * singular. Across the off dump's reverse-biased base-emitter junction it adds about 1 pA to

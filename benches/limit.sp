@@ -43,6 +43,7 @@ IINJ1 0 d1drive DC 0 AC 0
 
 * Starting guesses near the 20 uA levels, because Newton rarely finds this operating point alone
 .nodeset v(base)=0.85 v(na)=1.05 v(nb)=1.1 v(nc)=1.15 v(vg)=1.85 v(vl)=0.98 v(xamp.y)=1.55 v(iin)=0.25
+.nodeset v(xlim0.x)=3.29 v(xlim0.x1)=2.13 v(xlim0.tail)=0.26 v(xlim1.x)=3.30 v(xlim1.x1)=2.12 v(xlim1.tail)=0.31
 
 .control
 set noaskquit

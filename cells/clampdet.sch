@@ -51,3 +51,14 @@ N 340 0 340 30 {}
 N 340 0 560 0 {lab=FLAG}
 T {thick-oxide inverter on VDDD takes the 3.3 V swing} 380 -110 0 0 0.25 0.25 {}
 C {lab_wire.sym} 200 0 0 0 {name=l30 lab=Y}
+T {ESTIMATED WIRE LOADS} -80 240 0 0 0.25 0.25 {}
+T {Estimates of routing at 0.15 fF per um, from the route length that each net will have
+in a compact layout of the cell (below each capacitor). They are dropped once the cell is drawn.} -80 260 0 0 0.18 0.18 {}
+T {12 um} -55 415 0 0 0.18 0.18 {}
+C {capa.sym} -40 370 0 0 {name=CW_Y value=1.8f m=1}
+C {lab_pin.sym} -40 340 0 0 {name=l40 lab=Y}
+C {lab_pin.sym} -40 400 0 0 {name=l41 lab=VSS}
+L 4 -120 230 560 230 {dash=5}
+L 4 560 230 560 460 {dash=5}
+L 4 560 460 -120 460 {dash=5}
+L 4 -120 460 -120 230 {dash=5}

@@ -79,3 +79,24 @@ N 340 -60 380 -60 {}
 T {1 ns into a 0.5 pF gate line: 4 um pull-ups} 300 -260 0 0 0.25 0.25 {}
 T {20 um pull-downs beat the 4 um pull-ups at 1.08 V on the gate} 300 200 0 0 0.25 0.25 {}
 C {lab_wire.sym} 250 0 0 0 {name=l20 lab=INB}
+T {ESTIMATED WIRE LOADS} -80 270 0 0 0.25 0.25 {}
+T {Estimates of routing at 0.15 fF per um, from the route length that each net will have
+in a compact layout of the cell (below each capacitor). They are dropped once the cell is drawn.} -80 290 0 0 0.18 0.18 {}
+T {20 um} -55 445 0 0 0.18 0.18 {}
+C {capa.sym} -40 400 0 0 {name=CW_INB value=3f m=1}
+C {lab_pin.sym} -40 370 0 0 {name=l40 lab=INB}
+C {lab_pin.sym} -40 430 0 0 {name=l41 lab=VSS}
+T {20 um} 95 445 0 0 0.18 0.18 {}
+C {capa.sym} 110 400 0 0 {name=CW_OUT value=3f m=1}
+C {lab_pin.sym} 110 370 0 0 {name=l42 lab=OUT}
+C {lab_pin.sym} 110 430 0 0 {name=l43 lab=VSS}
+T {20 um} 245 445 0 0 0.18 0.18 {}
+C {capa.sym} 260 400 0 0 {name=CW_OUTB value=3f m=1}
+C {lab_pin.sym} 260 370 0 0 {name=l44 lab=OUTB}
+C {lab_pin.sym} 260 430 0 0 {name=l45 lab=VSS}
+T {Latch nodes: drain strap and cross-over to the other pull-up's gate,
+on top of the line load that the control level adds to the output in use} 320 380 0 0 0.18 0.18 {}
+L 4 -120 260 560 260 {dash=5}
+L 4 560 260 560 490 {dash=5}
+L 4 560 490 -120 490 {dash=5}
+L 4 -120 490 -120 260 {dash=5}

@@ -81,6 +81,18 @@ below the clamps at tt, slow and cold; collector-base voltage 0.28 V at 50 nA an
   catch the floor. ``margins`` prints the least of these margins (row clamp_margins).
 * Still open: cascode 0 carries 1.29 times its clamp current at tt and 1.32 times at slow
   at the onset of the clamp (R21; the first cut's figures, not rerun).
+* The limit amplifier and the cascode replica are drawn with wires (R24), and they, the
+  level shifter and the clamp detector carry wire-load estimates (``CW_`` capacitors at
+  0.15 fF per um of route). Their netlists are otherwise unchanged (sorted device lines
+  compared with the earlier netlists). ``limit`` at tt gives 80.42 degrees worst against
+  80.59 without the loads, and 78.12 against 78.34 at slow; ``dump``, ``drive`` and
+  ``levels`` at tt print the same figures.
+* With the loads, the first operating point of ``dump`` at tt took five minutes of gmin
+  stepping (329 s with ngspice alone, 14 to 19 s with the loads of any one or two cells), and
+  ``limit`` at slow took 13.7 minutes against 2.7. The capacitors are open at DC, so only the
+  solver's path changed (see *Operating point and solver*), and at cold the old netlist was
+  the slow one (272 s against 52 s). Starting values on the limit amplifiers' X, X1 and TAIL
+  nodes in both decks brought the two runs to 14 s and 3.7 minutes with the same figures.
 
 Review benches of the front end (R2, R5, R6, R10, R11)
 ------------------------------------------------------
@@ -109,8 +121,20 @@ Runs of ``build/scratch/review.toml`` with ``signoff sim``, one a corner:
   cell. Without it, the 9 mA drain sweep at cold took 43 s against 389 s, and the 20 uA sweep
   97 s against more than 10 minutes; gmin stepping failed at its bandgap transistor. Each DC
   analysis's first point took 12000 to 15000 Newton iterations (35 to 45 s). The bias cell
-  alone solves in 0.1 s, and the front end uses only VREFQ from it, as VRST. A sweep that
-  takes VRST from a separate operating point and leaves the bias cell out is the next step.
+  alone solves in 0.1 s, and the front end uses only VREFQ from it, as VRST.
+* The part of the bias cell that does it is its two start-up timers, not the bandgap. TMR
+  and TMRQ are each a 0.2 uA current source into a capacitor, so in DC each is set only by
+  that source collapsing at the rail. When a sweep point falls back to gmin stepping, the
+  cell's Newton stalls between gmin 5e-8 and 3e-7, where gmin times VDD equals the source
+  current, and each stalled step uses the whole iteration limit. On the first 41 points of the
+  cold ``levels`` sweep, holding both timers at VDD cut the run from over 8 minutes to 87 s,
+  against 77 s for a fixed VREFQ in place of the cell. Timers charged from VREF through
+  rhigh (90 s) mended the operating point but were withdrawn: an RC charges fastest at the
+  start, so TMR switched off the copy's precharge while the hold reference was still low, and
+  the VRST copy was 0.3 to 6 mV off at the first reading at tt, slow and cold (under 30 uV
+  before). The whole-macro decks hold both timers at VDD with ``.ic``.
+* ``loop`` contains no bias cell. At the fast corner every one of its operating points goes
+  through gmin stepping in the front end itself, about 3.5 minutes an input current.
 * At cold 20 uA of input sits at dump 0's onset (node A 3.3 mV above VL; the dump base goes
   from 5e-8 V at 19.97 uA to 1.83 V at 21.4 uA), and a raw reading of the cold 20 uA drain
   sweep puts the dump's takeover at a drain of about 1.79 V, about 0.56 V below VRST, under
@@ -172,6 +196,16 @@ Comparator and level shifters
   ``lshift`` cell is a 6-device latch whose latch nodes drive the gate lines (20 um pull-downs,
   4 um cross-coupled PMOS), each behind one kit inverter: 9 time points per edge in a
   two-shifter run. The gate lines carry a 60 fF route estimate each.
+* The whole-macro staircase stopped at the cold corner with a 6e-21 s step, 228 ns into a
+  conversion of the 5 mA level (the event where RR closes and SI opens). A 2.6 us deck at
+  cold, 1 mA from the operating point and then 5 mA, stopped at the same phase (1.21 us),
+  naming the bandgap's Q1, whose nodes were steady. Saving every node for the last 0.8 ns
+  showed the shifters' unloaded latch nodes (the one that feeds only the other pull-up's gate)
+  at -0.47 V: the kit inverter's falling edge couples through the 20 um pull-down's
+  gate-drain capacitance into a node that nothing else holds at that moment. The cell had no
+  wire loads. With the estimated routing of the latch nodes and INB (20 um each, 3 fF) the same
+  deck ran to its end, as it did with 2 fF and with 5 fF on OUTB alone; 15 fF on OUT alone
+  moved the stop to the 375 ns event.
 * The 17 static trim bits first passed a kit buffer and a shifter each. The trim pins are
   now VDD-level inputs, active low (TRIM1_N4..0, COARSE1_N2..0, TRIM2_N4..0, COARSE2_N3..0),
   which a tester or fuses drive directly.
@@ -226,6 +260,26 @@ thread each, on a machine carrying about eight such runs):
 * The same front-end operating point in the trim bench's check at -40 C and 2.7 V did not
   converge in 12 minutes, with or without the starting values, while the other seven checks
   took 20 s to 2.5 minutes. That check is why the trim bench is not in CI.
+* Every whole-macro deck, at every corner, reaches its first point through dynamic gmin
+  stepping. Two npn13G2 with every terminal grounded do as well, at 27 and 125 C, with or
+  without self-heating, while one biased at 0.7 V converges at once; with self-heating on, the
+  grounded pair also prints the NaN message. The 72 dummies and the off dumps thus put every
+  operating point through gmin stepping, whatever its starting values.
+* The sparse solver orders its pivots from the matrix values at the moment it reorders,
+  during gmin stepping, and keeps that order for the transient. The fill-in of that order
+  ranged from 6 400 to 156 000 entries over about twenty decks of 2026-12-22 that differ only
+  in corner, input or starting values (``rusage``), and the factorisation time follows it:
+  1.6 to 2.2 ms an iteration at 23 000 (tt), 16.5 ms at 62 000 (slow at zero input, the transient at
+  85 s/us). The slow corner's cost is therefore the order that its operating point happens to
+  give; self-heating adds the thermal rows that make a poor order expensive. Tried on the slow
+  deck, none kept: a larger ``tran`` first step reorders nothing (same fill-in, same cost);
+  ``pivrel`` 1e-6 and 1e-4 made the operating point fail; ``pivtol`` 1e-18 left the same
+  singular pivots; ngspice's operating point by transient (``optran``, 100 ns steps for
+  10 us) gave 6 500 and a transient at 33 s/us, but its end state was not the operating point
+  (the loop's base at 0.03 V against 0.54 V), and with 200 ns steps it failed. Supplies ramped
+  from zero order the matrix at the all-zero point (9 300 with KLU, 12 700 sparse; transient
+  21 and 28 s/us), but the references take 3 to 9 us to start, which costs more than the
+  operating point. The order is still left to chance.
 
 Simulation rate (R7, R8, R15, R25)
 ----------------------------------
@@ -298,9 +352,19 @@ first point through gmin stepping.
 The slow corner is slow in one place: the factorisation takes ten times as long an iteration,
 with the same number of time points and iterations as tt. A copy of the extracted netlist with
 self-heating switched off in every npn13G2 (``selft=0``) brought the factorisation at slow
-back to 1.6 ms an iteration and the transient to 36 s a microsecond. The thermal nodes of the
-VBIC units at 125 C thus make the sparse solver pivot off the diagonal. The extracted netlist
-carries no such parameter, so the rate at slow is open. The tt rate is itself above the 15 s/us that the revision asks for. What
+back to 1.6 ms an iteration and the transient to 36 s a microsecond, but the pivot order
+behind it is chance (see *Operating point and solver*), and the extracted netlist carries no
+such parameter, so the rate at slow is open.
+
+Where the time goes at tt (a 1.5 us zero-input run, 2026-12-22): about 300 time points a
+conversion, of which a quiet clock cycle takes 6.6 (its two edges) and the four switching
+events (0, 200, 225 and 350 to 387 ns) about 230, each about 50 points within 8 ns and up to
+13 a nanosecond around the kit cells' and shifters' edges. A ``perf`` profile of the slow deck
+(KLU, supplies ramped) put 45% of the CPU in the PSP model and 16% in the maths library: the
+macro has 710 MOS devices, of which 220 are the extracted fingers of the two dump cascodes
+(each 10 um finger extracts as its own device, where the schematic has one device of 200
+fingers). Wider fingers in the drawn dump cascodes would remove about 180 device evaluations
+an iteration; the drawn core was not changed. The tt rate is itself above the 15 s/us that the revision asks for. What
 is left to try: fewer time points at each switching event (35 to 55 a conversion event against
 5 in a quiet clock cycle), the model for long records, and a solver ordering that keeps the
 thermal nodes on the diagonal.

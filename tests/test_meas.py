@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -5,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
+from benches import convert  # noqa: E402
 from meas import figures, waves  # noqa: E402
 from meas.waves import MeasureError  # noqa: E402
 
@@ -220,6 +224,25 @@ class Conversions(unittest.TestCase):
     def test_undecided_logic_level_fails(self):
         with self.assertRaises(MeasureError):
             figures.logic_level(0.6, 1.2)
+
+
+class ConvertBench(unittest.TestCase):
+    def run_post(self, tour):
+        env = dict(os.environ, SIGNOFF_DIR=tempfile.mkdtemp(), SIGNOFF_TOUR=tour)
+        return subprocess.run([sys.executable, str(ROOT / "benches" / "convert.py")], env=env,
+                              capture_output=True, text=True)
+
+    def test_tour_plans_one_judged_conversion_a_level(self):
+        self.assertEqual(convert.PLANNED[0], 22)
+        self.assertEqual(convert.PLANNED[1], 5)
+
+    def test_unknown_staircase_fails(self):
+        result = self.run_post("2")
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("not a staircase", result.stdout)
+
+    def test_missing_waveforms_fail(self):
+        self.assertEqual(self.run_post("1.0").returncode, 1)
 
 
 if __name__ == "__main__":

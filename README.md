@@ -75,9 +75,10 @@ model (ivlng), xschem, Icarus Verilog, GNU make, Python 3 with NumPy, Magic for 
 splitter, and `signoff`, the sign-off command installed on the machine; doc/plots.py also needs
 matplotlib. The IHP SG13G2 kit is read from `$PDK_ROOT` (default /opt/pdk).
 
-Main job, a whole-macro conversion staircase through all three ranges at the typical corner,
-printing each conversion's readings and RANGE. It takes about 13 minutes on one core and
-prints a line each minute while it simulates:
+Main job, a whole-macro tour of the three ranges at the typical corner (100 nA, 50 uA, 5 mA
+and back down, three conversions a level), printing each conversion's readings and RANGE. It
+took about 4 minutes on one core of a shared machine (`signoff sim ... --at tour=1` on
+2026-12-22) and prints a line each minute while it simulates:
 
     make convert
 
