@@ -280,6 +280,14 @@ thread each, on a machine carrying about eight such runs):
   from zero order the matrix at the all-zero point (9 300 with KLU, 12 700 sparse; transient
   21 and 28 s/us), but the references take 3 to 9 us to start, which costs more than the
   operating point. The order is still left to chance.
+* Adding the wire-load capacitors of four cells (open at DC) changed the solver's path
+  enough that the zero-input operating point at slow failed outright (gmin, source stepping
+  and the transient fallback), while tt, cold and fast still converged. Dynamic gmin stepping
+  with a factor of 3 between steps in place of ngspice's 10 (``gminfactor=3`` in the
+  project's simulator options) found it at all four corners in 29 to 33 s, and it ends at the
+  same gmin of zero, so the operating point is the same. On 1.5 us zero-input decks of
+  2026-12-22 (eight runs on eight cores) the transient then ran at 30.7 s/us at tt, 32.7 at
+  slow (fill-in 24 700 against 62 000 before), 27.8 at cold and 28.3 at fast.
 
 Simulation rate (R7, R8, R15, R25)
 ----------------------------------
@@ -369,10 +377,87 @@ is left to try: fewer time points at each switching event (35 to 55 a conversion
 5 in a quiet clock cycle), the model for long records, and a solver ordering that keeps the
 thermal nodes on the diagonal.
 
-The tolerance study (R7) was not redone on the new references; the first cut's partial study
-is below. Readings moved by 10 to 340 uV between reltol 1e-3, 1e-4 and 1e-5 in a first look
-with the first-cut followers, whose start levels wander; the iterations grew about 1.9 times a
-decade of reltol. It stays on the pending list.
+The tolerance study of R7 was run on the whole macro at tt (ngspice alone on copies of the
+``convert`` deck, 2026-12-22, up to eight runs sharing eight cores), with zero input for the
+first three conversions and the test current from 1.332 us, 2.95 us in all. A reading is the
+range's VOUT at the fourth read point with current below its VOUT at the last zero-input
+read point of the same run; 130.6 nA is the linearity point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reading (uV)
+     - reltol 1e-3
+     - 1e-5
+     - 1e-6
+     - 1e-3, xtrtol 1
+     - 1e-5, xtrtol 1
+   * - 50 nA, Range 0
+     - 4647.6
+     - 4670.0
+     - 4718.1
+     - 4638.4
+     - 4793.5
+   * - 130.6 nA, Range 0
+     - 8344.2
+     - 8402.7
+     - 8414.8
+     - 8701.5
+     - 8526.6
+   * - 32 uA, Range 1
+     - 86349.6
+     - 84864.0
+     - 84791.3
+     - 84091.4
+     - 84871.0
+   * - 32 uA, Range 2
+     - 4603.1
+     - 4540.3
+     - 4538.3
+     - 4532.7
+     - 4546.9
+   * - 160 uA, Range 1
+     - 435862.3
+     - 436552.6
+     - stopped
+     - 441765.0
+     - stopped
+   * - 160 uA, Range 2
+     - 13515.3
+     - 13459.3
+     - stopped
+     - 13654.6
+     - stopped
+   * - transient (s/us)
+     - 29 to 43
+     - 110 to 148
+     - 585 to 690
+     - 59 to 67
+     - 157 to 193
+
+No tolerance set meets the rule that a tenfold tighter run moves a reading by less than
+2 uV. From reltol 1e-5 to 1e-6 the 50 nA reading moved 48 uV, the 130 nA reading 12 uV and
+Range 1 at 32 uA 73 uV; only Range 2 at 32 uA stayed within 2 uV. At reltol 1e-5, xtrtol 1
+against 7 moved the 50 and 130 nA readings by 124 uV, more than the step to 1e-6. The
+zero-input VOUT0 itself moved 116 uV from 1e-5 to 1e-6, so most of the sensitivity lies in the
+start level, which is still settling (below). At 1e-6 the time points grew only 1.8 times over
+1e-5, but the sparse factorisation took 17 ms an iteration against 2 ms. The 160 uA runs at
+reltol 1e-6 and at 1e-5 with xtrtol 1 stopped with "timestep too small" at 1.455 us in Range 1
+unit X244 of the splitter, 113 ns after the step. R7 stays open; a reltol 1e-7 run and xtrtol 1
+at 1e-6, both from a settled start level, were not run.
+
+The same runs show two faults of the circuit, open:
+
+* At zero input VOUT0 falls 0.6 to 0.8 mV a conversion through the first six conversions
+  (2.3520 to 2.3489 V at reltol 1e-5), and VOUT1 and VOUT2 follow. Range 0's VRSTC falls from
+  2.3499 to 2.3463 V over 2.9 us while VREFQ stays at 2.3498 V, so the VRST copies and their
+  150 pF are still settling onto the load that the conversions put on them. By the third
+  conversion the level is at least 1.6 mV from its final value, against R16's 0.1 mV. A faster
+  copy, or a start-up precharge of VRSTC to its loaded level, is the fix to try.
+* After a step from zero to 32 uA, Range 1 reads 125, 54, 106 and 85 mV over four conversions,
+  odd conversions high and even ones low, the same within 2% at every tolerance, so the
+  circuit does it. After a step to 160 uA the first conversion reports Range 2 and reads
+  1.11 V in Range 1. The cause has not been found.
 
 CPU table and what CI runs (R8, R25)
 ------------------------------------
