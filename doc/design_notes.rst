@@ -123,16 +123,30 @@ Runs of ``build/scratch/review.toml`` with ``signoff sim``, one a corner:
   analysis's first point took 12000 to 15000 Newton iterations (35 to 45 s). The bias cell
   alone solves in 0.1 s, and the front end uses only VREFQ from it, as VRST.
 * The part of the bias cell that does it is its two start-up timers, not the bandgap. TMR
-  and TMRQ are each a 0.2 uA current source into a capacitor, so in DC each is set only by
-  that source collapsing at the rail. When a sweep point falls back to gmin stepping, the
-  cell's Newton stalls between gmin 5e-8 and 3e-7, where gmin times VDD equals the source
-  current, and each stalled step uses the whole iteration limit. On the first 41 points of the
-  cold ``levels`` sweep, holding both timers at VDD cut the run from over 8 minutes to 87 s,
-  against 77 s for a fixed VREFQ in place of the cell. Timers charged from VREF through
-  rhigh (90 s) mended the operating point but were withdrawn: an RC charges fastest at the
-  start, so TMR switched off the copy's precharge while the hold reference was still low, and
-  the VRST copy was 0.3 to 6 mV off at the first reading at tt, slow and cold (under 30 uV
-  before). The whole-macro decks hold both timers at VDD with ``.ic``.
+  and TMRQ (0.2 uA from the PD mirror into 1.35 and 2.9 pF) had no DC level of their own:
+  each node was set only by its PMOS source collapsing at VDD. When a point of a front-end DC
+  sweep fell back to gmin stepping, the stepping stalled where gmin times VDD equals the
+  source current, and each stalled step used the whole iteration limit. The first 41 points
+  of the cold ``levels`` sweep had not finished after 35 minutes with ngspice alone; with both
+  timers tied to VDD they took 87 s. Charging the timers from VREF through rhigh gave them a
+  level but not their ramp: an RC charges fastest at the start, so TMR shut the VRST copies'
+  precharge before the hold reference had settled, and the copy was 0.3 to 6 mV off at the
+  first reading.
+* A detector and two holds gave the timers a DC level in a trial: a small PMOS on TMRQ
+  against a 40 nA sink from IREF pulls DONE_N low once TMRQ passes about 0.75 VDD, and DONE_N
+  closes two PMOS that hold TMRQ and TMR at VDD with no current. The 1.6 V crossings moved by
+  less than 0.1% at every corner and ``refs`` gave the same figures. A plain ratioed-inverter
+  latch was worse (594 s, and the sweep stopped at point 35), because gmin stepping starts
+  from zero node voltages and met its fold on the way up, so the detector's pull-up is made
+  several times weaker than the holds. With it the 41 cold points took 118 s and ``ratio`` at
+  fast finished in 52 s (0.0204%), but the cold ``levels`` bench still took 380 s against its
+  6 minutes. It is not in this revision: with the finer gmin steps below, the whole-macro
+  operating point at slow and 30 uA failed with the latch while the timers were held by
+  ``.ic``, and converged without that ``.ic``, and ``ratio`` at fast then ran past its
+  10 minutes again. Every whole-macro bench would need rerunning with it. Its cold ``levels``
+  run with ngspice alone printed a swing of 0.564 V against 0.7 (Range 0's cascode leaves
+  saturation at 1.79 V in the 20 uA drain sweep, under a VRST of 2.358 V) and node B at
+  0.988 V against 0.4.
 * ``loop`` contains no bias cell. At the fast corner every one of its operating points goes
   through gmin stepping in the front end itself, about 3.5 minutes an input current.
 * At cold 20 uA of input sits at dump 0's onset (node A 3.3 mV above VL; the dump base goes
@@ -196,6 +210,13 @@ Comparator and level shifters
   ``lshift`` cell is a 6-device latch whose latch nodes drive the gate lines (20 um pull-downs,
   4 um cross-coupled PMOS), each behind one kit inverter: 9 time points per edge in a
   two-shifter run. The gate lines carry a 60 fF route estimate each.
+* The first conversion after a step from 1 mA down to 200 uA reports Range 2 with VALID high
+  at every corner (row first_conversions). In a 1.4 us tt run the dump 1 base falls from
+  1.85 V at about 3.6 V/us once the limit amplifier releases it, and the clamp detector,
+  whose thick-oxide NMOS switches near 0.65 V, keeps CL1 high until 330 ns after the step,
+  past the capture at 225 ns. The dump itself stops conducting near 1.6 V, some 60 ns after
+  the step. A detector threshold that follows the dump's turn-on, or a faster release, is the
+  fix to try; an NMOS with its source on node B loses it to body effect.
 * The whole-macro staircase stopped at the cold corner with a 6e-21 s step, 228 ns into a
   conversion of the 5 mA level (the event where RR closes and SI opens). A 2.6 us deck at
   cold, 1 mA from the operating point and then 5 mA, stopped at the same phase (1.21 us),
@@ -570,6 +591,142 @@ configuration and their rows stand in signoff/pending until the rate closes. Two
 made cheaper without changing what they measure: ``ratio`` and ``trim`` now step through
 their currents in one DC sweep by index, each point starting from the last (``ratio`` at slow
 went from over 335 s to 20 s; a trim deck from about 4 minutes to 20 to 40 s).
+
+Corner crossings
+----------------
+
+The four locked corners pair slow transistors with slow passives and fast with fast. Each
+block's shortest bench was run once outside CI at the crossings that the supply (2.7 to 3.6 V)
+and temperature (-40 to 125 C) ranges allow. The crossings are extra corners of a scratch
+configuration, ``build/scratch/cross.toml``, which includes the locked limits and uses the
+project's simulator options (``method=gear xtrtol=7 gminfactor=3``). Every run is one
+``signoff sim`` of one bench at one corner into ``build/signoff/cross.BENCH.CORNER``
+(2026-12-22, two runs at a time on a shared machine). The whole macro ran its tour
+(``convert`` with ``tour=1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - resistors, capacitors
+     - hbt
+     - temperature (C)
+     - VDD (V)
+     - VDDD (V)
+   * - ``fasthot``
+     - ff
+     - bcs
+     - bcs
+     - 125
+     - 2.7
+     - 1.08
+   * - ``ssbcs``
+     - ss
+     - bcs
+     - wcs
+     - 125
+     - 2.7
+     - 1.08
+   * - ``ffwcs``
+     - ff
+     - wcs
+     - bcs
+     - -40
+     - 3.6
+     - 1.32
+
+The diodes follow the MOS corner. Slow and cold is the locked ``cold`` corner, so it was not
+run again here. ``loop``, ``ratio`` and ``levels`` were left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ``fasthot``
+     - ``ssbcs``
+     - ``ffwcs``
+   * - ``refs.pm_deg`` (degrees)
+     - at least 45
+     - 45.72
+     - 45.95
+     - 68.22
+   * - ``refs.vrst_lo_v`` (V)
+     - at least 2.28
+     - 2.3346
+     - 2.3827
+     - 2.3325
+   * - ``refs.vrst_hi_v`` (V)
+     - at most 2.42
+     - 2.3346
+     - 2.3827
+     - 2.3325
+   * - ``refs.headroom_v`` (V)
+     - at least 0.3
+     - 0.3654
+     - 0.3173
+     - 0.3675
+   * - ``refs.startup_us`` (us)
+     - at most 40
+     - 5.65
+     - 6.69
+     - 3.45
+   * - ``limit.pm_deg`` (degrees)
+     - at least 45
+     - 69.71
+     - no value (time-out)
+     - 85.68
+   * - ``buffer.pm_deg`` (degrees)
+     - at least 55
+     - 71.98
+     - 72.43
+     - 67.92
+   * - ``buffer.err_change_uv`` (uV)
+     - at most 5
+     - 2.63
+     - 2.10
+     - 0.93
+   * - ``buffer.settle_ns`` (ns)
+     - at most 150
+     - 86.2
+     - 93.9
+     - 75.2
+   * - ``dump.leak_pct`` (%)
+     - at most 0.03
+     - 0.0082
+     - 0.0083
+     - 0.0118
+   * - ``convert.range_errors``
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - ``convert.first_range_errors``
+     - at most 0
+     - 0
+     - 0
+     - 0
+
+Every figure that was measured meets its row. What the crossings show:
+
+* ``limit`` at ``ssbcs`` gave no figure. It measured 78.1 degrees for dump 0 at 30 uA, then
+  stayed in dynamic gmin stepping at the operating point of the second AC analysis at 1 mA
+  until the 30-minute time-out. The same bench took 151 s at ``slow`` and 101 to 124 s at the
+  other crossings. ``slow`` differs from ``ssbcs`` only in its resistors and capacitors.
+* The hold reference with no load sets the ``refs`` margin at the two hot crossings: 45.7
+  degrees at ``fasthot`` and 45.9 at ``ssbcs``, 0.7 and 0.9 degrees above the row. Runs of the
+  same revision gave 55.1 at ``slow``, 57.5 at ``tt``, 58.0 at ``fast`` and 68.2 at
+  ``ffwcs``. ``slow`` and ``ssbcs`` differ only in their resistors and capacitors, so the bcs
+  passives take 9.2 degrees from this loop.
+* At ``ssbcs`` VRST is 2.3827 V, which leaves 0.317 V of headroom at 2.7 V, 17 mV above the
+  row.
+* The tour repeats at every crossing what tt runs showed after a step into Range 1. The first
+  conversion after 100 nA to 50 uA read 776, 745 and 632 mV (``fasthot``, ``ssbcs``,
+  ``ffwcs``), where later conversions at 50 uA read about 155, 154 and 129 mV, and the second
+  reading was 14 to 25% below the third. Neither is judged by a row of the tour.
+* The buffer's hold swap, which has no row, settled in 212.6 ns at ``fasthot`` and 200.9 ns at
+  ``ssbcs``, against 195.4 ns at ``slow`` and 179.1 ns at ``tt``.
 
 The drawn core (R14)
 --------------------
