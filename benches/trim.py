@@ -54,8 +54,11 @@ Vo2 out2 0 1.9
 * integrators frozen in integration with hold A joined, each probed at 1 MHz
 Vrefs ref 0 2.3
 Von on 0 0
+{pads0}
 XI0 c0 ref ref ref s0 off off on off on off on off off on vdd 0 integ0
+{pads1}
 XI1 c1 ref ref ref s1 off off on off on off on off off on {bits1} vdd 0 integ1
+{pads2}
 XI2 c2 ref ref ref s2 off off on off on off on off off on {bits2} vdd 0 integ2
 Voff off 0 {vdd}
 Ip0 0 c0 dc 0 ac 1
@@ -69,6 +72,11 @@ Rd2 c2 ref 1G
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
+let draw0 = @c.xi0.xci.c1[scale]
+let draw1 = @c.xi1.xci.c1[scale]
+let draw2 = @c.xi2.xci.c1[scale]
+let draw3 = @c.xi2.xchb.c1[scale]
+echo trim draws $&draw0 $&draw1 $&draw2 $&draw3
 let k0 = 1/(2*pi*1e6*mag(v(c0)))
 let k1 = 1/(2*pi*1e6*mag(v(c1)))
 let k2 = 1/(2*pi*1e6*mag(v(c2)))
@@ -105,8 +113,22 @@ def bits(code, count):
     return " ".join("on" if code >> k & 1 else "off" for k in reversed(range(count)))
 
 
-def simulate(folder, name, temp, vdd, codes):
-    deck = DECK.format(temp=temp, vdd=vdd, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+# Mismatch draws follow the order in which ngspice expands the instances. In the whole macro
+# each range's references come before its integrator and its comparator and buffer after it,
+# so aligned=True puts idle copies of those cells (every pin grounded) in the same places, and
+# each integrator then draws what it draws in the macro.
+def pads(aligned):
+    if not aligned:
+        return {f"pads{k}": "" for k in range(3)}
+    found = {}
+    for k, rail in enumerate(("vrail", "vrail", "vrail2")):
+        cells = ([("cmp", 7), ("obuf", 6)] if k else []) + [(rail, 6), ("vcopy", 8), ("vbuf", 6)] + [("decap", 2)] * 3
+        found[f"pads{k}"] = "\n".join(f"Xpad{k}_{n} {' '.join(['0'] * pins)} {cell}" for n, (cell, pins) in enumerate(cells))
+    return found
+
+
+def simulate(folder, name, temp, vdd, codes, aligned=False):
+    deck = DECK.format(**pads(aligned), temp=temp, vdd=vdd, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, loads=LOADS, sweep=", ".join(f"{k},{value}" for k, value in enumerate(SWEEP)),
                        last=len(SWEEP) - 1, picks=PICKS,
                        bits1=bits(codes["fine1"], 5) + " " + bits(codes["coarse1"], 3),
@@ -164,21 +186,27 @@ def trim(folder, caps, points, upper, codes):
 NEEDED = ("bias", "splitter", "inamp", "casbias", "limamp", "integ0", "integ1", "integ2", "clampdet")
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    check_netlist(NEEDED)
+def trim_step(folder, aligned=False):
+    """Codes from the trim task at the trim point: measured at centre codes, Range 1 set, then
+    Range 2 from the corrected Range 1."""
     nominal = figures.ratios()
     codes = dict(CENTRE)
-
-    # Measure at centre codes, set Range 1, then Range 2 from the corrected Range 1
-    caps, points = simulate(folder, "before", *TRIM_POINT, codes)
+    caps, points = simulate(folder, "before", *TRIM_POINT, codes, aligned)
     before = ratios(caps, points)
     print(f"before trim: ratios {before[0]:.4f} and {before[1]:.4f}, errors "
           f"{(before[0] / nominal[0] - 1) * 100:.3f} % and {(before[1] / nominal[1] - 1) * 100:.3f} %")
     codes["fine1"], codes["coarse1"] = trim(folder, caps, points, 1, codes)
-    caps, points = simulate(folder, "range1", *TRIM_POINT, codes)
+    caps, points = simulate(folder, "range1", *TRIM_POINT, codes, aligned)
     codes["fine2"], codes["coarse2"] = trim(folder, caps, points, 2, codes)
     print("codes: Range 1 fine {fine1} coarse {coarse1}, Range 2 fine {fine2} coarse {coarse2}".format(**codes))
+    return codes
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    check_netlist(NEEDED)
+    nominal = figures.ratios()
+    codes = trim_step(folder)
 
     # The checks run side by side
     with ThreadPoolExecutor(max_workers=workers(len(CHECKS))) as pool:

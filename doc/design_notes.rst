@@ -181,6 +181,47 @@ Range 2 11.54 pF. Trim units are 10.5 fF and 126 fF (Range 1) and 28.9 fF and 69
 * The hold reset switches (MHA, MHB) are 8 um with two fingers, so a hold returns to its
   reference within the conversion it spends in reset.
 
+Start levels and the final step (R1, R16, R28)
+----------------------------------------------
+
+What failed: whole-macro runs at tt showed each VRST copy falling about 0.6 to 0.8 mV a
+conversion for six conversions after the operating point, and step_high reading 8.1% high
+(5 mA to 500 uA) and 2.8% (500 uA to 5 mA) at tt (``signoff sim``, 2026-12-23, 12 CPU-minutes
+for both directions). A copy of the step deck that saved each range's copy, rail, hold
+reference, integrator and holds (ngspice alone, tt, 5 mA to 500 uA and zero input,
+2026-12-23) gave the cause:
+
+* At the final step (375 ns) each copy fell 1.2 to 1.5 mV (Ranges 0 and 1) and 1.8 to 2.0 mV
+  (Range 2), about 180 fC on its 150 pF, even when the integrator and the incoming hold
+  stood above it. The charge was the gate charge of the incoming hold's switch (a 40 um
+  PMOS with a 5 um NMOS, gates swinging the whole supply), which closed in the same event as
+  RV and so drew on the copy. The slow copy (about 1 us) then took several conversions to
+  reach the level at which it restores that charge each conversion, and every reading in
+  those conversions moved with it.
+* The reading-dependent part, 0.1 to 0.2 mV a conversion, came from the incoming hold,
+  whose reference had not recovered from the outgoing hold's reset, and from the buffer's
+  input moving onto the incoming hold.
+
+Fix: the incoming hold now joins the integrator two cycles early, at 325 ns (JOIN_CYCLE in
+the control), while the integrator still sits on its rail; the rail and the hold reference
+take the switch's charge and have 50 ns to restore it before RR opens. The hold's reset
+still opens at 375 ns, so it resets for 350 ns instead of 400. Two earlier trials joined the
+hold later. At 362.5 ns, with the buffer, the rail (which recovers with about 9 ns) left the
+integrator 26 mV low at 370 ns and the Range 0 kick fell only to 0.8 mV; at 350 ns it was
+13 mV low and the kick 0.5 mV.
+
+What it gave (the same decks, ngspice alone, tt): the kick at the final step is now 0.25 mV
+(Ranges 0 and 1) and 0.86 to 1.0 mV (Range 2), the copies drift 0.03 to 0.07 mV a conversion
+after the operating point instead of 0.6 to 0.8, and VOUT0 at zero input moved 0.36 mV over
+seven conversions instead of 4.9 mV. What remains is RV's own channel charge (about 57 fC) and
+the buffer's input at 362.5 ns, whose charge is still 4 to 7 mV of integrator level at
+375 ns and depends on the reading: the R28 kick is still 25 to 100 times its 10 uV, and stays
+open on the pending list. ``convert`` at tt with the change (``signoff sim``, 2026-12-23):
+0 wrong ranges, 2 wrong first conversions, as before. ``step_high`` at tt: 1.83% from 5 mA
+to 500 uA (8.12% before); from 500 uA to 5 mA the run stopped with a 6.25e-21 s step in
+Range 0 unit X332 of the splitter at 2.958 us, at the final step of a 5 mA conversion (the
+same kind of stop as convert's at fast; see *Operating point and solver*).
+
 Buffer (R3, R13, R19)
 ---------------------
 
@@ -480,6 +521,74 @@ The same runs show two faults of the circuit, open:
   circuit does it. After a step to 160 uA the first conversion reports Range 2 and reads
   1.11 V in Range 1. The cause has not been found.
 
+Hold alternation (R23, S1)
+--------------------------
+
+The ``alternation`` bench runs the whole macro at tt for 30 conversions (12.2 us): zero
+input, 50 nA, zero again, then 24 uA and 380 uA, seven conversions a level. Each level is read
+in the range its current judges, against the zero-input VOUT next to it, and the mean of its
+odd conversions (hold A) is compared with the mean of its even ones (hold B), from the third
+conversion of the level on. The figure is the worst gap in % of the reading. Runs of
+2026-12-23 (``signoff sim ... alternation --corner tt``, one ngspice thread each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - 50 nA, Range 0
+     - 24 uA, Range 1
+     - 380 uA, Range 2
+     - CPU
+   * - no mismatch
+     - 2.43%
+     - 0.122%
+     - 0.062%
+     - 7.4 minutes
+   * - sample 1
+     - 5.58%
+     - 0.221%
+     - 0.680%
+     - 6.3 minutes
+   * - sample 2
+     - 0.885%
+     - 0.248%
+     - 1.218%
+     - 6.3 minutes
+
+These runs were made before the incoming hold was moved to join at 325 ns (*Start levels
+and the final step*). Every level misses the row's 0.1%. Three effects were found in the waveforms of the
+references, integrators and holds (``--at probe=1`` writes them):
+
+* The control's bridge sees a clock edge only at the next time point, and before a switching
+  event the steps stretch to the 5 ns print step. The integration window therefore came out as
+  196.5 or 201.4 ns, varying from conversion to conversion and often alternating, which put
+  0.4 mV between odd and even 50 nA readings (a 10% gap) with no mismatch at all. A
+  breakpoint 2 ps after the clock's threshold crossing at cycles 0 and 8 of every conversion
+  holds the window to about 30 ps. It was first placed in this bench; it is now in the
+  sources that every whole-macro bench includes (``benches/common/sources.inc``), since
+  ``convert`` and the decks built like it carried up to 2.5% of each conversion's integrated
+  charge from the same cause (the 20 mV spread of Range 2 readings at 8.5 to 9.5 mA in the
+  first ``edges`` runs is of that size).
+* With mismatch, the two holds of a range differ by 0.1 to 0.4 mV, at zero input as well.
+  The difference comes from the two switching events that a hold sees on the integrator: the
+  step when integration starts (20 to 24 mV, in which the hold's own dummy on SR_N is the one
+  device that differs by hold; 0.1 to 0.3 mV apart) and the opening of its transmission gate
+  against that dummy at 200 ns (5 to 10 mV, up to 0.54 mV apart). At 50 nA the 2.3 mV reading would need the two holds to agree to
+  about 2 uV.
+* The start level still drifts. In sample 1, Range 0's VRSTC falls from 1.2 mV below VREFQ at
+  the first conversion to 8.5 mV below it at 12 us, still 0.05 mV a conversion at the end, and
+  in every run the zero-input VOUT falls 0.4 to 1.0 mV a conversion through the first five
+  conversions. The
+  mean of three odd against two even conversions cancels a linear drift, but the curvature
+  left at 50 nA is the 2.43% of the run without mismatch.
+
+After the step from zero to 24 uA, Range 1 read 2% to 4% high in the first conversion and then
+steadily, so the 125, 54, 106 and 85 mV pattern seen at 32 uA was not repeated at 24 uA. The
+first conversion after the step from 24 to 380 uA reported Range 2 with VALID high and read
+0.99 to 1.15 V in Range 2 against 25 mV. A first run of the deck before the breakpoints were
+added stopped at its 25-minute limit for sample 1 (its operating point took about 8 minutes),
+while sample 2 took 5.9 minutes.
+
 CPU table and what CI runs (R8, R25)
 ------------------------------------
 
@@ -501,6 +610,12 @@ above:
      - about 30 est., stopped at 25
      - 13 est.
      - 15 est.
+     - yes
+   * - alternation, a sample (hold_alternation, five samples at tt)
+     - 6.3 to 7.4, one earlier run over 25
+     -
+     -
+     -
      - yes
    * - margins, 5 whole-macro points and a DC sweep (clamp_margins)
      - 14.3
@@ -562,12 +677,30 @@ above:
      -
      -
      - no
+   * - startlevel, 13 us and one trim deck (start_level, tt only, 2026-12-23)
+     - 6.8
+     -
+     -
+     -
+     - yes
+   * - trimpath, a sample: two trim decks, 9 us and one trim deck (trim_path, tt only, 2026-12-23)
+     - 5; sample 2 stopped at 20
+     -
+     -
+     -
+     - yes
    * - step_high, two directions
-     - 10 est.
-     - 25 est.
+     - 11.9 (2026-12-23)
+     - over 48: two runs still in the 5 mA operating point after 24 minutes (2026-12-23)
      - 10 est.
      - 11 est.
      - no
+   * - edges, 25 us (range_edges, fast only)
+     - stopped at 5.88 us after 3.6 (2026-12-23)
+     -
+     -
+     - 14.3 (2026-12-23)
+     - yes
    * - step_low (two directions) and startup, 42 us a run
      - 18 a run est.
      - 60 a run est.
@@ -591,6 +724,54 @@ configuration and their rows stand in signoff/pending until the rate closes. Two
 made cheaper without changing what they measure: ``ratio`` and ``trim`` now step through
 their currents in one DC sweep by index, each point starting from the last (``ratio`` at slow
 went from over 335 s to 20 s; a trim deck from about 4 minutes to 20 to 40 s).
+
+Whole macro at the trim currents (R1, R22)
+------------------------------------------
+
+``startlevel`` and ``trimpath`` run the whole macro at 2 and 10 uA and at 32 and 160 uA,
+four conversions a level after six at zero input, and compare the VOUT incremental ratios
+with the trim bench's decomposed ratios at the same codes. ``startlevel`` also steps from
+5 mA to 500 uA. A reading is the level's last conversion, so every level is read on the same
+hold. Both missed at tt on 2026-12-23, in runs made before the incoming hold joined at 325 ns
+(*Start levels and the final step*) and before the breakpoints at the integration edges
+(*Hold alternation*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - VOUT ratios
+     - decomposed ratios
+     - gap
+   * - startlevel, centre codes
+     - 15.121 and 41.368
+     - 16.086 and 43.923
+     - 6.00%
+   * - trimpath, sample 1 (Range 1 fine 15 coarse 4, Range 2 fine 26 coarse 7)
+     - 15.079 and 42.793
+     - 16.007 and 44.073
+     - 5.80%
+
+* The start levels are still settling from the operating point. At zero input they fall
+  0.8 mV a conversion at first, Range 0 falls 7.6 mV over the 13 us run and still moves
+  0.03 mV a conversion at its end. Readings taken from each conversion's own start level
+  leave gaps of 2.8% and 1.7% (startlevel) and 2.6% and 0.7% (trimpath, sample 1).
+* The readings of one level alternate with the holds: Range 0 at 10 uA reads 430 to 447 mV,
+  and Range 1 after the step to 32 uA reads 56 to 127 mV (55 to 175 mV in sample 1). The
+  third conversion of each level (the other hold) gives gaps of 6.5% and 7.6%.
+* After the 5 mA to 500 uA step the third and fourth start levels lie within 0.07 mV of the
+  run's last, against the 3 mV and 0.9 mV of the first plan.
+* Mismatch is drawn in the order in which ngspice expands the instances, so the trim deck
+  and the whole macro drew different integrator capacitors for the same seed (the splitter,
+  which comes first in both, drew the same). The trim deck therefore places idle copies of
+  the references, comparator and buffer (every pin grounded) where the macro has them, when
+  called with ``aligned=True``. Both benches use it and check that the capacitor draws agree.
+  For sample 1 the unaligned deck read ratios of 16.025 and 44.053 against 16.007 and 44.073
+  aligned. The trim row still runs unaligned.
+* Sample 2 of ``trimpath`` did not finish its whole-macro transient within 20 minutes, in
+  two runs (Range 2 fine code 25 from an unaligned trim deck, then 24). A 1 us copy of the
+  first run's deck printed no finished operating point in 20 minutes, while an operating
+  point of the same deck without the transient's held nodes took 42 s.
 
 Corner crossings
 ----------------

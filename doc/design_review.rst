@@ -26,8 +26,9 @@ plan and the specification added the last two cases. Figures that the tests prod
        its own steering rail, VRST copy and hold reference (followers in ``range.spice``), the
        integrator resets to the rail and then to its copy for the last 25 ns, and the two
        holds alternate.
-     - Row ``start_level`` (pending): whole macro at the trim currents and through the
-       5 mA to 500 uA step, start levels logged. Covered in part by ``trim`` and ``step_high``.
+     - Row ``start_level`` from ``startlevel``: whole macro at the trim currents and through
+       the 5 mA to 500 uA step, start levels logged at every conversion. Missed at tt (6.0%
+       against 0.05%, pending). Covered in part by ``trim`` and ``step_high``.
    * - R2
      - A dump base fixed where it catches node A under 8.44 mA leaves the dump taking 3.5% to
        46% of Range 0's current in normal operation.
@@ -50,8 +51,8 @@ plan and the specification added the last two cases. Figures that the tests prod
      - serious
      - Comparators judge the hold frozen at 200 ns, the cascode is steered to its rail at
        200 ns, and C2 is 2.75 times C0.
-     - ``convert`` staircase; row ``range_edges`` (pending): fast corner at 8.5, 9.0, 9.5 mA,
-       15.8 uA and 281 uA.
+     - ``convert`` staircase; ``edges`` staircase at the fast corner at 15.8 uA, 281 uA, 8.5,
+       9.0 and 9.5 mA, row ``range_edges``.
    * - R5
      - At 9 mA and the slow corner the splitter needs 34 uA of base current and the dump 39 to
        53 uA, against 30 uA taken at cold.
@@ -117,8 +118,8 @@ plan and the specification added the last two cases. Figures that the tests prod
      - Two hold references 3 mV apart make alternate Range 0 readings at 50 nA differ by 16%.
      - serious
      - Both holds of a range reset from one shared reference (``HREF`` of ``range.spice``).
-     - Row ``hold_alternation`` (pending): fixed-seed mismatch run comparing odd and even
-       readings at the bottom of each range.
+     - Row ``hold_alternation`` from ``alternation`` (pending, 5.58% at tt, sample 1):
+       fixed-seed mismatch run comparing odd and even readings at the bottom of each range.
    * - S2
      - VALID held high until its next update covers the time after 375 ns, when the buffer
        follows the next integration.
@@ -180,12 +181,14 @@ plan and the specification added the last two cases. Figures that the tests prod
      - The trim bench's readings are decomposed, not taken on the path the tester reads.
      - serious
      - A whole-macro transient at the trim currents with the task's codes.
-     - Not built (``trim_path`` on the pending list).
+     - Row ``trim_path`` from ``trimpath``: the trim task's codes for a mismatch sample, then
+       the whole macro at the trim currents. Missed at tt (pending).
    * - R23
      - The first conversion after a step carries a wrong range with VALID high.
      - serious
      - The clamp flag (R17).
-     - Row ``first_conversions`` from ``convert`` (2 at tt, pending); hold_alternation (not built).
+     - Row ``first_conversions`` from ``convert`` (2 at tt, pending); row ``hold_alternation``
+       from ``alternation`` (5.58% at tt, pending).
    * - R24
      - Leaf cells drawn as device grids without wires.
      - minor
@@ -207,14 +210,16 @@ plan and the specification added the last two cases. Figures that the tests prod
      - Range 2 sets OVR at 9 mA at fast.
      - serious
      - Range 2's margin below its threshold at 9 mA is part of the margins bench.
-     - Row clamp_margins; range_edges (not built).
+     - Row clamp_margins; row range_edges (OVR low at 8.5 and 9.0 mA at fast).
    * - R28
      - The VRST copy can't be both fast and quiet.
      - serious
      - The rail takes the reading-dependent charge; the copy sees only the final step and is slow
-       onto 150 pF.
-     - Noise row's VRST term (0.063 fC); final-step kick in ``benches/refs_range.py`` (block run,
-       pending as a row).
+       onto 150 pF. The incoming hold joins the integrator at 325 ns, while the integrator is
+       still on its rail, so the charge its switch takes no longer comes from the copy.
+     - Noise row's VRST term (0.063 fC); final-step kick in ``benches/refs_range.py`` (block run)
+       and whole-macro start levels (design notes, *Start levels and the final step*), pending
+       as a row.
    * - R29
      - The first revision's noise lines add to 0.506 fC.
      - serious

@@ -130,9 +130,119 @@ def first_range_errors(runs):
     return errors
 
 
+def edge_errors(runs, plan, first=2, count=10):
+    """Wrong RANGE or OVR at planned levels, from the conversion of index first in each.
+
+    plan holds (current, range, ovr) per level. A range or OVR of None is not fixed in
+    advance, and the level must hold the value of its first judged conversion. Zero-input
+    runs are skipped. A level that is missing, planned twice, found twice, or judged over
+    fewer than count conversions fails, as does a run at an input not in the plan.
+    Returns (errors, summaries), a summary (current, judged, held range, held OVR) per level.
+    """
+    found = {}
+    for run in runs:
+        current = finite(run[0]["iin"], "an input current")
+        if abs(current) < 1e-12:
+            continue
+        matches = [index for index, (planned, _, _) in enumerate(plan) if abs(current - planned) <= 0.01 * planned]
+        if len(matches) != 1:
+            raise MeasureError(f"a level at {current:.4g} A matches {len(matches)} planned levels")
+        if matches[0] in found:
+            raise MeasureError(f"the level at {current:.4g} A is broken into two runs")
+        found[matches[0]] = run
+
+    errors, summaries = 0, []
+    for index, (planned, want_range, want_ovr) in enumerate(plan):
+        if index not in found:
+            raise MeasureError(f"no conversion at the planned {planned:.4g} A")
+        judged = found[index][first:]
+        if len(judged) < count:
+            raise MeasureError(f"{len(judged)} conversions judged at {planned:.4g} A, {count} were planned")
+        held_range = judged[0]["range"] if want_range is None else want_range
+        held_ovr = judged[0]["ovr"] if want_ovr is None else want_ovr
+        errors += sum(record["range"] != held_range or record["ovr"] != held_ovr for record in judged)
+        summaries.append((planned, len(judged), held_range, held_ovr))
+    return errors, summaries
+
+
 def readings(records, zero):
     """Each range's reading: VOUT at zero input less VOUT, per record."""
     return [[zero[k] - record["vout"][k] for k in range(3)] for record in records]
+
+
+# HOLD ALTERNATION
+def mark_holds(records, time, select, vdd):
+    """Tag each record with the hold on the buffer at its read point, from its select line.
+
+    The line is low for hold A, which takes the first conversion after reset, so hold A
+    reads the odd conversions and hold B the even ones. Conversions 400 ns apart must
+    alternate.
+    """
+    for record in records:
+        record["hold"] = "even" if logic_level(at(time, select, record["read"]), vdd) else "odd"
+    for before, after in zip(records, records[1:]):
+        adjacent = abs(after["read"] - before["read"] - PERIOD_NS * 1e-9) < 0.1 * PERIOD_NS * 1e-9
+        if adjacent and after["hold"] == before["hold"]:
+            raise MeasureError(f"conversions at {before['read'] * 1e6:.3f} and {after['read'] * 1e6:.3f} us "
+                               f"read the same hold")
+    return records
+
+
+def zero_level(run):
+    """VOUT of each range in a zero-input run, the mean of its last odd and last even conversion,
+    so that neither hold's offset is taken as the zero alone."""
+    last = {}
+    for record in run:
+        last[record["hold"]] = record["vout"]
+    if set(last) != {"odd", "even"}:
+        raise MeasureError("a zero-input level needs a conversion on each hold")
+    return [(finite(last["odd"][k], "zero level") + finite(last["even"][k], "zero level")) / 2 for k in range(3)]
+
+
+def is_zero(run):
+    return abs(run[0]["iin"]) < 1e-12
+
+
+def level_zero(runs, index):
+    """Zero-input VOUT for the level runs[index]: the mean of the zero-input runs just before and
+    just after it where both exist, so that a start level drifting linearly cancels, otherwise
+    the last one before it."""
+    before = [run for run in runs[:index] if is_zero(run)]
+    if not before:
+        raise MeasureError(f"no zero-input level before {runs[index][0]['iin']:.3g} A")
+    zero = zero_level(before[-1])
+    if index + 1 < len(runs) and is_zero(runs[index + 1]):
+        zero = [(old + new) / 2 for old, new in zip(zero, zero_level(runs[index + 1]))]
+    return zero
+
+
+def hold_gaps(runs, first=2, least=2):
+    """Odd against even readings of every non-zero level, in the range that its current judges.
+
+    Conversions from index first of each level on are used, at least least on each hold.
+    Returns one (current, range, odd readings, even readings, gap_pct) a level, the gap being
+    the difference of the two holds' means in % of their mean.
+    """
+    found = []
+    for number, run in enumerate(runs):
+        if is_zero(run):
+            continue
+        current = run[0]["iin"]
+        index = expected_range(current)
+        zero = level_zero(runs, number)
+        split = {"odd": [], "even": []}
+        for record in run[first:]:
+            split[record["hold"]].append(finite(zero[index] - record["vout"][index], "a reading"))
+        if min(len(split["odd"]), len(split["even"])) < least:
+            raise MeasureError(f"{current:.3g} A: {len(split['odd'])} odd and {len(split['even'])} even "
+                               f"conversions, {least} of each needed")
+        odd = float(np.mean(split["odd"]))
+        even = float(np.mean(split["even"]))
+        reading = (odd + even) / 2
+        if reading <= 0:
+            raise MeasureError(f"{current:.3g} A reads {reading * 1e3:.4f} mV in Range {index}, not above zero")
+        found.append((current, index, split["odd"], split["even"], abs(odd - even) / reading * 100.0))
+    return found
 
 
 # FITS
@@ -205,6 +315,49 @@ def flatness(ratio_list):
         raise MeasureError("flatness needs an odd number of at least three ratios")
     middle = finite(ratio_list[len(ratio_list) // 2], "middle ratio")
     return max(abs(finite(r, "a ratio") / middle - 1.0) * 100.0 for r in ratio_list)
+
+
+def ratio_gap_pct(measured, decomposed):
+    """Distance of a ratio read on the buffered path from the decomposed one, in % of the latter, either sign."""
+    measured = finite(measured, "measured ratio")
+    decomposed = finite(decomposed, "decomposed ratio")
+    if measured <= 0 or decomposed <= 0:
+        raise MeasureError(f"gain ratios must be positive, not {measured:.5g} and {decomposed:.5g}")
+    return abs(measured / decomposed - 1.0) * 100.0
+
+
+def ratio_gaps(measured, decomposed):
+    """Gap in % for each overlap, from equal lists of measured and decomposed ratios."""
+    if not measured or len(measured) != len(decomposed):
+        raise MeasureError(f"{len(measured)} measured ratios against {len(decomposed)} decomposed")
+    return [ratio_gap_pct(m, d) for m, d in zip(measured, decomposed)]
+
+
+def level_reading(run, zero, index, skip=2):
+    """A range's reading on one level: VOUT at zero input less VOUT at the level's last conversion.
+
+    The first skip conversions after a step only settle, so a level needs more than skip.
+    """
+    if len(run) <= skip:
+        raise MeasureError(f"a level of {len(run)} conversions leaves none after the first {skip}")
+    return finite(zero[index], "VOUT at zero input") - finite(run[-1]["vout"][index], "VOUT")
+
+
+# START LEVELS
+def start_levels(time, gate, threshold, nodes, starts, window=50e-9):
+    """Each node's level where the integrator reset opens, for each conversion start.
+
+    The reset opens where its gate line rises through threshold; the rising edge nearest each
+    start must lie within window of it. Returns one list of node levels per start.
+    """
+    opening = edges(time, gate, threshold, rising=True)
+    levels = []
+    for start in starts:
+        near = min(opening, key=lambda edge: abs(edge - start), default=None)
+        if near is None or abs(near - start) > window:
+            raise MeasureError(f"no reset opens within {window * 1e9:.0f} ns of {start * 1e6:.4f} us")
+        levels.append([at(time, values, near) for values in nodes])
+    return levels
 
 
 # SETTLING

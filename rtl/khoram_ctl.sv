@@ -66,9 +66,17 @@ module khoram_ctl
   // the level shifters never see a decode glitch. The reset state holds the integrator at
   // VRST, the cascode on its rail and both holds in reset, with hold A on the buffer so that
   // the buffer input is never left floating.
+  // The incoming hold joins the integrator two cycles early (JOIN_CYCLE, 325 ns), while the
+  // integrator still sits on its rail: the charge that the hold's switch takes as it turns
+  // on then comes from the rail and the hold reference, which have 50 ns to restore it
+  // before the final step, and not from the VRST copy (design notes, start levels). The
+  // hold's own reset still opens at 375 ns, so for those 50 ns the hold reference and the
+  // rail meet through three switches; they differ by a few millivolts.
   logic track;
+  logic hold_b_in;  // the hold that tracks the integrator in the cycle being entered
 
-  assign track = (cycle_next == 4'd15) || (cycle_next <= 4'd7);
+  assign track = (cycle_next >= 4'(JOIN_CYCLE)) || (cycle_next <= 4'd7);
+  assign hold_b_in = (cycle_next >= 4'(JOIN_CYCLE) && cycle_next <= 4'd14) ? !hold_b : hold_b_next;
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -79,16 +87,17 @@ module khoram_ctl
       rv <= (cycle_next == 4'd15);
       si <= (cycle_next < 4'(SAMPLE_CYCLE));
       sr <= (cycle_next >= 4'd8);
-      ta <= !hold_b_next && track;
-      tb <= hold_b_next && track;
+      ta <= !hold_b_in && track;
+      tb <= hold_b_in && track;
       ha <= hold_b_next;
       hb <= !hold_b_next;
     end
 
   // BUFFER SELECT
   // The buffer moves to the incoming hold on the falling edge after the read point
-  // (362.5 ns), while that hold still sits on its reference, so the charge that the buffer's
-  // input takes lands on the hold reference and not on the VRST copy at the final step.
+  // (362.5 ns), while that hold still sits on its reference and, through the integrator, on
+  // the rail, so the charge that the buffer's input takes lands there and not on the VRST
+  // copy at the final step.
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) {ba, bb} <= 2'b10;
     else if (cycle == 4'(READ_CYCLE)) {ba, bb} <= {hold_b, !hold_b};

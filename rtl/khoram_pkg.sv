@@ -22,6 +22,7 @@ package khoram_pkg;
   localparam int CYCLES = 16;
   localparam int SAMPLE_CYCLE = 9;  // comparators registered at 225 ns
   localparam int RANGE_CYCLE = 10;  // RANGE and OVR updated at 250 ns
+  localparam int JOIN_CYCLE = 13;  // incoming hold joins the integrator on its rail at 325 ns
   localparam int READ_CYCLE = 14;  // VALID, ADC read point at 350 ns
 
   function automatic bit is_bad(input real x);

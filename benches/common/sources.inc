@@ -22,6 +22,20 @@ Rclk clk_s clk 50
 Vrst rst_s 0 pwl(0 0 {trel} 0 {trel+1n} {vddd})
 Rrst rst_s rst_n 50
 
+* TIME POINTS AT THE INTEGRATION EDGES
+* The control's bridge sees a clock edge only at the next time point, and steps stretch to
+* 5 ns before a switching event, so the 200 ns window would open and close up to 5 ns late,
+* differently in each conversion (2.5% of the integrated charge, bias current included). A
+* breakpoint just past the clock's crossing of the bridge threshold (0.55 V) at cycles 0 and 8
+* of every conversion holds the window to within picoseconds (design notes, hold
+* alternation). The first conversion starts on the fourth rising edge after release; an
+* arcsine is written as an arctangent for numparam.
+.param xclk={0.55/(vddd/2) - 1}
+.param yclk={0.5*ln((1+xclk)/(1-xclk))/kedge}
+.param tcross={5.5n + arctan(yclk/sqrt(1-yclk*yclk))/(2*3.141592653589793*40e6)}
+.param tedge={25n*floor((trel+1n-5.5n)/25n + 1) + 75n + tcross}
+Vmark mark 0 pwl(0 0 200n 1 400n 0) r=0 td={tedge+2p}
+
 * SENSE FET: a current source sinking from IIN with 2 pF, measured by vsense
 Vsense iin iin_s 0
 Csense iin 0 2p
