@@ -616,7 +616,7 @@ above:
      -
      -
      -
-     - yes
+     - no (benches/records.toml)
    * - margins, 5 whole-macro points and a DC sweep (clamp_margins)
      - 14.3
      - 35 est.
@@ -682,13 +682,13 @@ above:
      -
      -
      -
-     - yes
+     - no (benches/records.toml)
    * - trimpath, a sample: two trim decks, 9 us and one trim deck (trim_path, tt only, 2026-12-23)
      - 5; sample 2 stopped at 20
      -
      -
      -
-     - yes
+     - no (benches/records.toml)
    * - step_high, two directions
      - 11.9 (2026-12-23)
      - over 48: two runs still in the 5 mA operating point after 24 minutes (2026-12-23)
@@ -700,7 +700,7 @@ above:
      -
      -
      - 14.3 (2026-12-23)
-     - yes
+     - no (benches/records.toml)
    * - step_low (two directions) and startup, 42 us a run
      - 18 a run est.
      - 60 a run est.
@@ -724,6 +724,30 @@ configuration and their rows stand in signoff/pending until the rate closes. Two
 made cheaper without changing what they measure: ``ratio`` and ``trim`` now step through
 their currents in one DC sweep by index, each point starting from the last (``ratio`` at slow
 went from over 335 s to 20 s; a trim deck from about 4 minutes to 20 to 40 s).
+
+The clean-clone run of 2026-12-23 (started 03:30 UTC on the commit that added ``edges``,
+``alternation``, ``startlevel`` and ``trimpath`` to the configuration, with the incoming hold
+joining at 325 ns and the breakpoints at the integration edges) took 3063 s and 291
+CPU-minutes of user time and ended in SIGNOFF FAIL for khoram (3033 s) and SIGNOFF PASS for
+the splitter (25 s). Every row under the pending list failed as listed, except one:
+``edges`` ran out of its 20 minutes at fast, with every other bench sharing the eight cores,
+where it had taken 14.3 CPU-minutes alone. In the same run convert at slow ran out of its 25
+minutes, convert at fast and the margins bench's 12 uA point at fast stopped with
+6.25e-21 s steps, ``startlevel`` stopped at 2.98 us, alternation samples 1 and 5 stopped 100 ns
+after the 24 to 380 uA step and sample 3 ran out of its 25 minutes, and trimpath sample 2
+stayed in its operating point for 20 minutes. Those four review benches spent about 110 of the
+291 CPU-minutes, mostly in runs that gave no figure, so they are now left out of the
+configuration (``benches/records.toml`` keeps them for ``signoff sim``) and their rows stand
+in signoff/pending.
+
+Most of the stops come at one event. After a large upward input step from a low current
+(15.8 to 281 uA, 24 to 380 uA, and the steps of the trim currents), the emitter node leaves
+its virtual ground: the sense capacitance and the emitters supply the new current until the
+bases rise, VX falls to about -0.17 V for about 130 ns, every unit saturates and the
+integrators fall to their floors (seen in an ``edges`` run at fast that saved the inner nets).
+ngspice stops there with a 6.25e-21 s step in a splitter unit or in the bandgap's Q1, or
+carries on and reports the first conversion in Range 2. A catch on the emitter node, or a base
+drive that slews faster, is the fix to try; it has not been tried.
 
 Whole macro at the trim currents (R1, R22)
 ------------------------------------------

@@ -24,43 +24,47 @@ clock and reports the valid range.
 ## Results
 
 Simulated from the schematic netlists with the kit's models, with the splitter extracted from
-its drawn layout. The column "run" names where each figure comes from: "sim" is `signoff sim
-signoff/khoram.toml BENCH --corner CORNER` run on its own on 2026-12-22 (its folder under
-build/signoff), "review" the same command on the scratch configuration of the design review's
-DC benches, and "CI" the clean-clone run of `.ci/run` with an empty HOME started on 2026-12-22 at 19:57 UTC
-(2443 s, 164 CPU-minutes on 8 cores, exit 0: SIGNOFF OPEN for khoram, SIGNOFF PASS for the
-splitter; an 18:55 run gave the same figures; doc/design_notes.rst). The
+its drawn layout. The column "run" names where each figure comes from: "CI" is the clean-clone
+run of `.ci/run` with an empty HOME started on 2026-12-23 at 03:30 UTC (3063 s, 291
+CPU-minutes on 8 cores; SIGNOFF FAIL for khoram only because `edges` ran out of its time
+there, SIGNOFF PASS for the splitter; doc/design_notes.rst, CPU table and what CI runs), "sim"
+is `signoff sim signoff/khoram.toml BENCH --corner CORNER` run on its own on the date given,
+"review" the same command on the scratch configuration of the design review's DC benches. The
 worst value over the corners run is shown, with where it occurred. A row is met only where
 every corner gave a value within its limit; every other row stands in signoff/pending with its
-reason. Rows not run in CI (linearity, trim, both step rows, startup) keep their first-cut
-figures in doc/design_notes.rst; the CPU table there says why.
+reason. Rows not run in CI (linearity, trim, both step rows, startup and four review benches)
+keep their figures in doc/design_notes.rst; the CPU table there says why.
 
 | row | limit | worst figure | where | run | status |
 |---|---|---|---|---|---|
-| function_typical | 0 wrong RANGE | 0 | tt | sim (744 s) | met |
-| function | 0 wrong RANGE | 0 at tt | cold and fast stop at 10.4 and 14.5 us with a 6e-21 s step; slow over 25 minutes | CI | open |
-| first_conversions (R23) | 0 | 2 | tt | sim | missed |
-| ratio_flatness (macro bench) | 0.3 % | 0.0144 | slow (0.0053 cold; no figure at fast) | sim, CI | open |
+| function_typical | 0 wrong RANGE | 0 | tt | CI | met |
+| function | 0 wrong RANGE | 0 at tt and cold | slow out of time in CI (0 in a sim run of 2026-12-23); fast stops at 10.95 us with a 6e-21 s step | CI, sim | open |
+| first_conversions (R23) | 0 | 2 | tt (1 at cold) | CI | missed |
+| ratio_flatness (macro bench) | 0.3 % | 0.0204 | fast (0.0125 tt, 0.0144 slow; cold out of time) | CI | open |
 | ratio_flatness (extracted splitter alone) | 0.3 % | 0.0196 | tt (0.0062 to 0.0196 at all four) | splitter configuration | met |
-| loop_margin | 45 degrees | 85.9 | cold (86.2 slow; no figure at fast) | sim, CI | open |
-| limit_margin | 45 degrees | 78.3 | slow (80.6 tt, 83.9 cold, 78.8 fast) | CI | met |
-| buffer_margin | 55 degrees | 65.9 | worst of four corners | CI | met |
-| buffer_settling (R13) | 150 ns | 94.2 | worst of four corners | CI | met |
-| buffer_error_change (R3) | 5 uV | 1.97 | worst of four corners | CI | met |
-| noise (estimate) | 0.5 fC rms | 0.830 | slow and cold at 125 C (front end 0.762; 0.764 to 0.830 over four) | CI | missed |
+| loop_margin | 45 degrees | 84.7 | fast (84.7 to 86.2 over four) | CI | met |
+| limit_margin | 45 degrees | 78.1 | slow (78.1 to 83.8 over four) | CI | met |
+| buffer_margin | 55 degrees | 65.9 | fast (65.9 to 72.3) | CI | met |
+| buffer_settling (R13) | 150 ns | 94.2 | slow | CI | met |
+| buffer_error_change (R3) | 5 uV | 1.97 | slow | CI | met |
+| noise (estimate) | 0.5 fC rms | 0.827 | slow at 125 C (0.761 to 0.827 over four) | CI | missed |
 | power | 1.8 mW | 1.717 | tt | CI | met |
-| clamp_margins (R17, R26, R27) | 50 mV | 155 | fast (228 tt, 276 slow; no figure at cold, over 25 minutes) | CI | open |
-| reference_margin (R16) | 45 degrees | 55.1 | slow (57.5 tt) | CI | met |
+| clamp_margins (R17, R26, R27) | 50 mV | 224 | tt (281 slow, 275 cold; fast stops at its 12 uA point) | CI | open |
+| reference_margin (R16) | 45 degrees | 55.1 | slow (55.1 to 68.0) | CI | met |
 | VRST level and headroom (R18) | 2.28 to 2.42 V, 0.3 V | 2.3415 to 2.3665 V, 0.334 V | fast to slow, slow | CI | met |
-| reference_startup | 40 us | 8.6 | slow (4.9 tt) | CI | met |
+| reference_startup | 40 us | 8.55 | slow (2.89 to 8.55) | CI | met |
 | dump_leakage (R2) | 0.03 % | 0.0117 | cold | CI | met |
 | drive_9ma (R5) | 0 uA | 1903 | cold | CI | met |
 | splitter_alpha (R6) | 0.1 % | 0.0393 | slow | CI | met |
-| node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt; no figure at cold and fast) | review, CI | open |
-| swing (R11) | 0.7 V | 0.901 | tt (1.148 slow; no figure at cold and fast) | review, CI | open |
+| node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt; cold and fast out of time) | CI | open |
+| swing (R11) | 0.7 V | 0.901 | tt (1.148 slow; cold and fast out of time) | CI | open |
 | logic_reset, valid_window | 0 | 0 | Icarus | CI | met |
-| nonlinearity, trim, step_high, step_low, startup | | not run in CI | | | open |
-| model_agreement, logic_bench, flow rows, start_level, range_edges, hold_alternation | | not built | | | open |
+| range_edges (R4, fast) | 0 wrong | 0 | fast | sim, 2026-12-23 (out of time in CI) | open |
+| hold_alternation | 0.1 % | 6.58 | tt, sample 4 (samples 1, 3 and 5 gave no figure) | CI | missed |
+| start_level (R1), trim_path (R22) | 0.05 % | 6.00, 5.80 | tt | sim, 2026-12-23 | missed |
+| step_high | 1 % | 1.83 | tt, 5 mA to 500 uA (500 uA to 5 mA stopped) | sim, 2026-12-23 | missed |
+| nonlinearity, trim, step_low, startup | | not run in CI | | | open |
+| model_agreement, logic_bench, flow rows | | not built | | | open |
 
 ![Conversion staircase at tt](doc/convert_tt.png)
 
