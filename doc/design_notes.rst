@@ -738,7 +738,10 @@ after the 24 to 380 uA step and sample 3 ran out of its 25 minutes, and trimpath
 stayed in its operating point for 20 minutes. Those four review benches spent about 110 of the
 291 CPU-minutes, mostly in runs that gave no figure, so they are now left out of the
 configuration (``benches/records.toml`` keeps them for ``signoff sim``) and their rows stand
-in signoff/pending.
+in signoff/pending. The next clean-clone run (started 04:25 UTC, without them) took 2124 s
+and 205 CPU-minutes and ended with SIGNOFF OPEN for khoram (2092 s) and SIGNOFF PASS for the
+splitter (27 s), with the same figures as the 03:30 run for every row both ran; convert at
+slow again ran out of its 25 minutes there.
 
 Most of the stops come at one event. After a large upward input step from a low current
 (15.8 to 281 uA, 24 to 380 uA, and the steps of the trim currents), the emitter node leaves

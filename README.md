@@ -25,9 +25,10 @@ clock and reports the valid range.
 
 Simulated from the schematic netlists with the kit's models, with the splitter extracted from
 its drawn layout. The column "run" names where each figure comes from: "CI" is the clean-clone
-run of `.ci/run` with an empty HOME started on 2026-12-23 at 03:30 UTC (3063 s, 291
-CPU-minutes on 8 cores; SIGNOFF FAIL for khoram only because `edges` ran out of its time
-there, SIGNOFF PASS for the splitter; doc/design_notes.rst, CPU table and what CI runs), "sim"
+run of `.ci/run` with an empty HOME started on 2026-12-23 at 04:25 UTC (2124 s, 205
+CPU-minutes of user time on 8 cores, exit 0: SIGNOFF OPEN for khoram, SIGNOFF PASS for the
+splitter; an earlier run at 03:30 UTC gave the same figures for these rows;
+doc/design_notes.rst, CPU table and what CI runs), "sim"
 is `signoff sim signoff/khoram.toml BENCH --corner CORNER` run on its own on the date given,
 "review" the same command on the scratch configuration of the design review's DC benches. The
 worst value over the corners run is shown, with where it occurred. A row is met only where
@@ -59,8 +60,8 @@ keep their figures in doc/design_notes.rst; the CPU table there says why.
 | node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt; cold and fast out of time) | CI | open |
 | swing (R11) | 0.7 V | 0.901 | tt (1.148 slow; cold and fast out of time) | CI | open |
 | logic_reset, valid_window | 0 | 0 | Icarus | CI | met |
-| range_edges (R4, fast) | 0 wrong | 0 | fast | sim, 2026-12-23 (out of time in CI) | open |
-| hold_alternation | 0.1 % | 6.58 | tt, sample 4 (samples 1, 3 and 5 gave no figure) | CI | missed |
+| range_edges (R4, fast) | 0 wrong | 0 | fast | sim, 2026-12-23 (out of time in the 03:30 CI run) | open |
+| hold_alternation | 0.1 % | 6.58 | tt, sample 4 (samples 1, 3 and 5 gave no figure) | CI at 03:30 UTC | missed |
 | start_level (R1), trim_path (R22) | 0.05 % | 6.00, 5.80 | tt | sim, 2026-12-23 | missed |
 | step_high | 1 % | 1.83 | tt, 5 mA to 500 uA (500 uA to 5 mA stopped) | sim, 2026-12-23 | missed |
 | nonlinearity, trim, step_low, startup | | not run in CI | | | open |
@@ -94,6 +95,11 @@ on every configuration in signoff/, then the pending list):
 `signoff` is the project's sign-off, a tool that the project needs: only a last line of SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, with
 its reason. The Makefile prints each configuration's wall time, and .ci/run its CPU time.
+
+Benches that CI does not run (the design review's range_edges, hold_alternation, start_level
+and trim_path benches, and step_high) are listed in benches/records.toml, which includes the
+project's configuration; run one at a time with, for example,
+`signoff sim benches/records.toml edges --corner fast` (about 15 CPU-minutes).
 
 ## Layout of the project
 
