@@ -741,7 +741,11 @@ configuration (``benches/records.toml`` keeps them for ``signoff sim``) and thei
 in signoff/pending. The next clean-clone run (started 04:25 UTC, without them) took 2124 s
 and 205 CPU-minutes and ended with SIGNOFF OPEN for khoram (2092 s) and SIGNOFF PASS for the
 splitter (27 s), with the same figures as the 03:30 run for every row both ran; convert at
-slow again ran out of its 25 minutes there.
+slow again ran out of its 25 minutes there. ``edges`` run alone at fast from
+``benches/records.toml`` on the committed circuit (``signoff sim``, 2026-12-23 05:08 UTC) met
+range_edges, 0 wrong in 50 conversions, in 17.3 CPU-minutes; with the breakpoints at the
+integration edges the Range 2 readings at 8.5, 9.0 and 9.5 mA spread by 2.4, 1.6 and 1.8 mV
+over ten conversions, against about 20 mV in the first run without them.
 
 Most of the stops come at one event. After a large upward input step from a low current
 (15.8 to 281 uA, 24 to 380 uA, and the steps of the trim currents), the emitter node leaves

@@ -60,7 +60,7 @@ keep their figures in doc/design_notes.rst; the CPU table there says why.
 | node_b_9ma (R10) | 0.4 V | 0.767 | slow (0.880 tt; cold and fast out of time) | CI | open |
 | swing (R11) | 0.7 V | 0.901 | tt (1.148 slow; cold and fast out of time) | CI | open |
 | logic_reset, valid_window | 0 | 0 | Icarus | CI | met |
-| range_edges (R4, fast) | 0 wrong | 0 | fast | sim, 2026-12-23 (out of time in the 03:30 CI run) | open |
+| range_edges (R4, fast) | 0 wrong | 0 | fast | sim from benches/records.toml, 2026-12-23 05:08 UTC, 17.3 CPU-minutes (out of time in the 03:30 CI run) | open |
 | hold_alternation | 0.1 % | 6.58 | tt, sample 4 (samples 1, 3 and 5 gave no figure) | CI at 03:30 UTC | missed |
 | start_level (R1), trim_path (R22) | 0.05 % | 6.00, 5.80 | tt | sim, 2026-12-23 | missed |
 | step_high | 1 % | 1.83 | tt, 5 mA to 500 uA (500 uA to 5 mA stopped) | sim, 2026-12-23 | missed |
