@@ -8,7 +8,7 @@
 * with 10 ns edges.
 * The run starts from the zero-input operating point, the one that converges at every corner,
 * while whole-macro points at 12 uA and 9 mA have failed at slow and cold. The levels only rise,
-* because the one stop of the convert staircase at the fast corner came after a downward step
+* because a stop of the convert staircase at the fast corner (single runs of 2026-12-22) came after a downward step
 * (1 mA to 200 uA), and a falling step is also where a clamp flag is slow to clear. Rising,
 * the staircase crosses Range 0's clamp once, by the smallest step that can (15.8 to 281 uA).
 .param tc0={tfirst+2*400n} tl={12*400n}

@@ -220,7 +220,39 @@ open on the pending list. ``convert`` at tt with the change (``signoff sim``, 20
 0 wrong ranges, 2 wrong first conversions, as before. ``step_high`` at tt: 1.83% from 5 mA
 to 500 uA (8.12% before); from 500 uA to 5 mA the run stopped with a 6.25e-21 s step in
 Range 0 unit X332 of the splitter at 2.958 us, at the final step of a 5 mA conversion (the
-same kind of stop as convert's at fast; see *Operating point and solver*).
+same kind of stop as convert's at fast; see *Operating point and solver*). At slow the two
+step_high runs that start from the 5 mA operating point were still in it after 24 minutes
+(``signoff sim``, 2026-12-23); why that point stalls at slow was not looked into.
+
+Waveforms with the revised control (2026-12-23)
+-----------------------------------------------
+
+Two whole-macro runs at tt, 50 nA and 5 mA each held from its operating point for six
+conversions (copies of the step_high deck with the present control and circuit, run with
+ngspice alone; the deck predates the breakpoints at the integration edges), read over
+conversions 3 and 4:
+
+* 50 nA: VX (IIN) stays at 0.2505 to 0.2507 V, the bases at 0.738 V, nodes A, B and C at
+  1.033, 1.107 and 1.18 V, both dump bases at 0 V (off). Integrator 0 steps up about 16 mV
+  when integration starts (the switch steps at 0 ns, the same in every conversion) and then
+  falls about 7 mV in 100 ns, mostly the bias sink's share. The active hold follows it; the
+  sampled hold steps -6.9 mV as its switch opens, and VOUT0 reads 2.3514 V in both
+  conversions, within 0.1 mV of its hold. The resetting hold dips about 27 mV at 210 ns as
+  the switching at 200 ns disturbs the hold reference, and is back by 260 ns. After the
+  incoming hold joins at 325 ns the integrator is 19 mV below VRST at 340 ns and 8 mV below
+  at 350 ns, and the final step brings it to VRST by 390 ns.
+* 5 mA: VX stays at 0.2502 V through integration and moves by +5 and -2 mV at the 200 and
+  250 ns events; the bases sit at 0.993 V; nodes A and B fall from 1.137 to 1.113 V during
+  integration and rise to 1.19 V while their cascodes are steered to the rails; dump bases
+  at 2.02 and 1.96 V (Ranges 0 and 1 clamped). Integrator 0 falls 0.94 V to its floor,
+  integrator 2 falls 0.304 V (0.318 V expected from 18.3 uA for 200 ns on 11.5 pF, less the
+  12 mV start step). VOUT2 reads 2.0379 and 2.0387 V, its held value; the buffer, moved onto
+  the incoming hold at 362.5 ns, tracks the integrating hold through the next integration and
+  is back on the held value by 260 ns, 90 ns before the read point.
+* The sampled hold of Range 2 steps -19.5 mV at 5 mA against -9.9 mV at 50 nA, so the step
+  when the hold's switch opens depends on the level by about 3% of the reading. A linear part
+  of that is a gain error that calibration removes; how much is not linear has not been
+  measured, and the linearity bench has not been run since.
 
 Buffer (R3, R13, R19)
 ---------------------
