@@ -7,7 +7,9 @@ ganged 256:16:1) divides the input into three ranges while a folded-cascode loop
 emitters at a virtual ground. Each range integrates its share on a cascoded passive cap_cmim
 integrator, holds it on one of two alternating hold capacitors and drives a 2 pF ADC load
 through its own buffer. SystemVerilog control sequences 2.5 MHz conversions from a 40 MHz
-clock and reports the valid range.
+clock and reports the valid range. Its bias comes from a 10 uA reference current that the bench
+sources into pin IREF, where a diode-connected NMOS sinks it to VSS at about 0.8 V; every bias
+current in the macro is mirrored from it.
 
 ```
   IIN ──┬── emitters (VX) ──┬─ 256 ─ A ─┬─ cascode 0 ─ integrator 0 ═ holds ─ buffer 0 ── VOUT0
