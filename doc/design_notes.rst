@@ -779,6 +779,22 @@ range_edges, 0 wrong in 50 conversions, in 17.3 CPU-minutes; with the breakpoint
 integration edges the Range 2 readings at 8.5, 9.0 and 9.5 mA spread by 2.4, 1.6 and 1.8 mV
 over ten conversions, against about 20 mV in the first run without them.
 
+The clean-clone run of 2026-12-23 started 13:48 UTC, on a commit that changed the README
+alone, ran on a slower machine (eight cores of an AMD EPYC of family 23 at about 2.0 GHz) and
+took 3082 s and 276 CPU-minutes, ending in SIGNOFF FAIL for khoram and SIGNOFF PASS for the
+splitter. The 15 rows that it met gave the same worst figures as the 04:25 run. What failed:
+convert at tt ran out of its 25 minutes at 15.6 of its 19.4 us, and loop at slow and cold ran
+out of its 15 minutes, so function_typical and loop_margin had no figure; levels at all four
+corners, margins at tt and ratio at fast ran out of time as well, under rows already open. The
+cause is the rate, not the circuit: convert at tt run alone on that machine (``signoff sim``,
+14:45 UTC) met function_typical, 0 wrong RANGE, in 18.5 CPU-minutes against 12.1 on the
+machine of 2026-12-22, and runs that share the eight cores take longer again. Loop at cold,
+2.5 CPU-minutes in a single run on 2026-12-22, did not finish in 15, so the operating-point
+time also changes with the machine more than in proportion to its speed. The fix taken: none
+in the circuits or the time limits; both rows stand in signoff/pending with that run named,
+and the simulation rate stays the open item. Where a faster machine meets them again, their
+rows must come off the list, because signoff fails a pending row under which nothing fails.
+
 Most of the stops come at one event. After a large upward input step from a low current
 (15.8 to 281 uA, 24 to 380 uA, and the steps of the trim currents), the emitter node leaves
 its virtual ground: the sense capacitance and the emitters supply the new current until the

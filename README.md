@@ -30,7 +30,11 @@ its drawn layout. The column "run" names where each figure comes from: "CI" is t
 run of `.ci/run` with an empty HOME started on 2026-12-23 at 04:25 UTC (2124 s, 205
 CPU-minutes of user time on 8 cores, exit 0: SIGNOFF OPEN for khoram, SIGNOFF PASS for the
 splitter; an earlier run at 03:30 UTC gave the same figures for these rows;
-doc/design_notes.rst, CPU table and what CI runs), "sim"
+doc/design_notes.rst, CPU table and what CI runs). A later clean-clone run on a slower machine
+(started 13:48 UTC, 3082 s, 276 CPU-minutes, SIGNOFF FAIL) gave the same worst figures for
+the 15 rows that it met, but more runs ran out of time there: convert at tt and loop at slow
+and cold, so function_typical and loop_margin are open with that run named in signoff/pending,
+and runs of rows already open (signoff/pending says which). "sim"
 is `signoff sim signoff/khoram.toml BENCH --corner CORNER` run on its own on the date given,
 "review" the same command on the scratch configuration of the design review's DC benches. The
 worst value over the corners run is shown, with where it occurred. A row is met only where
@@ -40,12 +44,12 @@ keep their figures in doc/design_notes.rst; the CPU table there says why.
 
 | row | limit | worst figure | where | run | status |
 |---|---|---|---|---|---|
-| function_typical | 0 wrong RANGE | 0 | tt | CI | met |
+| function_typical | 0 wrong RANGE | 0 | tt (out of time in the 13:48 run; 0 in a sim run of 2026-12-23) | CI, sim | open |
 | function | 0 wrong RANGE | 0 at tt and cold | slow out of time in CI (0 in a sim run of 2026-12-23); fast stops at 10.95 us with a 6e-21 s step | CI, sim | open |
 | first_conversions (R23) | 0 | 2 | tt (1 at cold) | CI | missed |
 | ratio_flatness (macro bench) | 0.3 % | 0.0204 | fast (0.0125 tt, 0.0144 slow; cold out of time) | CI | open |
 | ratio_flatness (extracted splitter alone) | 0.3 % | 0.0196 | tt (0.0062 to 0.0196 at all four) | splitter configuration | met |
-| loop_margin | 45 degrees | 84.7 | fast (84.7 to 86.2 over four) | CI | met |
+| loop_margin | 45 degrees | 84.7 | fast (84.7 to 86.2 over four; slow and cold out of time in the 13:48 run) | CI | open |
 | limit_margin | 45 degrees | 78.1 | slow (78.1 to 83.8 over four) | CI | met |
 | buffer_margin | 55 degrees | 65.9 | fast (65.9 to 72.3) | CI | met |
 | buffer_settling (R13) | 150 ns | 94.2 | slow | CI | met |
