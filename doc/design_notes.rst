@@ -794,6 +794,9 @@ time also changes with the machine more than in proportion to its speed. The fix
 in the circuits or the time limits; both rows stand in signoff/pending with that run named,
 and the simulation rate stays the open item. Where a faster machine meets them again, their
 rows must come off the list, because signoff fails a pending row under which nothing fails.
+The clean-clone run started 15:27 UTC on the same machine, with the two rows on the list,
+failed the same items with the same figures and ended SIGNOFF OPEN for khoram (3008 s) and
+SIGNOFF PASS for the splitter, exit 0, in 3088 s and 275 CPU-minutes of user time.
 
 Most of the stops come at one event. After a large upward input step from a low current
 (15.8 to 281 uA, 24 to 380 uA, and the steps of the trim currents), the emitter node leaves

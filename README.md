@@ -34,7 +34,9 @@ doc/design_notes.rst, CPU table and what CI runs). A later clean-clone run on a 
 (started 13:48 UTC, 3082 s, 276 CPU-minutes, SIGNOFF FAIL) gave the same worst figures for
 the 15 rows that it met, but more runs ran out of time there: convert at tt and loop at slow
 and cold, so function_typical and loop_margin are open with that run named in signoff/pending,
-and runs of rows already open (signoff/pending says which). "sim"
+and runs of rows already open (signoff/pending says which). The next clean-clone run, with
+those rows on the list (started 15:27 UTC, 3088 s, 275 CPU-minutes, exit 0), failed the same
+items and ended SIGNOFF OPEN for khoram and SIGNOFF PASS for the splitter. "sim"
 is `signoff sim signoff/khoram.toml BENCH --corner CORNER` run on its own on the date given,
 "review" the same command on the scratch configuration of the design review's DC benches. The
 worst value over the corners run is shown, with where it occurred. A row is met only where
