@@ -254,6 +254,27 @@ conversions 3 and 4:
   of that is a gain error that calibration removes; how much is not linear has not been
   measured, and the linearity bench has not been run since.
 
+A second look on the same circuit (2026-12-23 16:26 UTC): 50 nA and 5 mA each held from its
+operating point for five conversions at tt, 3.3 V and 27 C, through the bench sources, at a
+0.5 ns print step (a scratch deck in the convert bench's form run with ``signoff sim``, not
+kept), read over conversions 3 and 4, which agree to 0.2 mV:
+
+* IREF sits at 0.784 V at both levels. VX, the level that the input amplifier holds the
+  emitters to, is 0.2500 V. IIN (the emitters) stays at 0.2505 to 0.2507 V at 50 nA and
+  moves from -2.4 to +9.7 mV at the 200 and 250 ns events at 5 mA. The finer print step
+  shows a larger swing than the +5 mV read above.
+* The bases, nodes A to C and the dump bases are as above: 0.738 V, 1.033, 1.107 and 1.18 V
+  and off at 50 nA; 0.990 to 1.002 V, 1.11 to 1.24 V and 1.93 to 2.09 V at 5 mA, with RANGE
+  at 2.
+* The two holds alternate from one conversion to the next. At 50 nA, VOUT0 reads 2.3511 and
+  2.3512 V at 260 to 340 ns, the value of the hold that it sampled. At 5 mA, integrator 2
+  falls 0.289 V from 2.3492 V by 195 ns and VOUT2 reads 2.0413 and 2.0411 V, its hold's
+  value. The run above read 2.0379 to 2.0387 V, at a 5 ns print step and before the
+  breakpoints at the integration edges. The two runs differ by about 3 mV, 1% of the swing,
+  and this look does not separate the print step from the breakpoints as the cause. The
+  convert bench reads only RANGE. The step and linearity benches, which read levels, print at
+  5 ns and have not been checked against this.
+
 Buffer (R3, R13, R19)
 ---------------------
 
